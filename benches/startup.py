@@ -1,0 +1,86 @@
+"""Cold start from a 1 us input step"""
+
+import pathlib
+import sys
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "scripts"))
+
+from bench import main, report, say, set_temp
+from circuit import STEP_RISE, STEP_START, VALID_PG_V, apply_codes, deck, trim
+from measure import MeasureError, crossings, first_full_cycle, rises_above, value_at
+
+LIMIT = 320e-6
+HOLD = 20e-6
+CHUNK = 20e-6
+
+
+def valid_rises(time, pg, vout):
+    return rises_above(time, pg, vout, STEP_START, VALID_PG_V)
+
+
+def run(corner):
+    session = corner.session("startup")
+    osc_code, pg_code = trim(corner, session)
+
+    # Step the source at the corner's temperature
+    step = f"pwl(0 0 {STEP_START:g} 0 {STEP_START + STEP_RISE:g} {corner.vdd:g})"
+    session.load(deck(corner, "startup", step))
+    set_temp(session, corner.temp)
+    apply_codes(session, osc_code, pg_code)
+    session.command("stop when v(pg_valid) > 0.1")
+    say(f"{corner.name} {corner.temp:g} C, step to {corner.vdd:g} V")
+    end = STEP_START + LIMIT
+    session.tran(1e-9, end)
+
+    # Run on until a valid pg edge, then for a few regulation cycles more
+    while True:
+        time = session.vector("time")
+        valid = valid_rises(time, session.vector("pg"), session.vector("vout"))
+        if valid:
+            stop = min(valid[0] + HOLD, end)
+        else:
+            stop = min(time[-1] + CHUNK, end)
+        if time[-1] >= stop * 0.9999:
+            break
+        session.command("delete all")
+        session.command(f"stop when time > {stop:g}")
+        session.command("resume")
+
+    time = session.vector("time")
+    vin = session.vector("vin")
+    vout = session.vector("vout")
+    pg = session.vector("pg")
+    phase = session.vector("xcs.ph2")
+    say(f"simulated to {time[-1] * 1e6:.1f} us")
+
+    # First full-swing pump clock
+    try:
+        t_clk = first_full_cycle(time, phase, 0.9 * vin, 0.1 * vin, after=STEP_START)
+        report("t_clk_us", (t_clk - STEP_START) * 1e6)
+    except MeasureError as error:
+        say(f"no full-swing pump clock: {error}")
+
+    # Power-good, and whether vout had really arrived
+    rises = crossings(time, pg, vout / 2, 1)
+    rises = rises[rises > STEP_START]
+    valid = valid_rises(time, pg, vout)
+    if len(rises):
+        report("vout_at_pg_v", value_at(time, vout, rises[0]))
+    if len(rises) and (not valid or rises[0] < valid[0]):
+        say(f"pg asserted early, with vout below {VALID_PG_V} V")
+    if not valid:
+        # Print the record length so that the row fails with a figure, not a gap
+        say(f"no pg edge with vout above {VALID_PG_V} V; vout reached {vout.max():.3f} V")
+        say("t_pg_us below is the record length, a lower bound")
+        report("t_pg_us", (time[-1] - STEP_START) * 1e6)
+        report("vout_end_v", vout[-1])
+        return
+    t_pg = valid[0]
+    report("t_pg_us", (t_pg - STEP_START) * 1e6)
+    after = time >= t_pg
+    report("vout_after_pg_min_v", vout[after].min())
+    report("pg_cycles_after", len([t for t in rises if t > t_pg]))
+
+
+if __name__ == "__main__":
+    main(run)

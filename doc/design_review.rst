@@ -1,0 +1,161 @@
+Design review
+=============
+
+The plan of siccoldstart was reviewed before any circuit was designed, by
+working concrete cases through it at the worst corner. A second reading of the
+plan and the specification added four cases. This page keeps each finding,
+the fix that the design carries, and the run that covers it. Figures come from
+the schematic unless a row says otherwise, and each names the run that made it.
+
+Review of the plan
+------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 22 8 20 20
+
+   * - #
+     - finding
+     - failing case
+     - severity
+     - fix
+     - run and result
+   * - 1
+     - A pump well tied to the diode's fixed cathode forward-biases the
+       p-well to anode junction while the stage blocks, so the chain pumps
+       backwards.
+     - The cathode sits 0.7 to 1.4 V above the anode in every blocking
+       half-cycle, from ss 0 C 0.70 V to ff 1.00 V. The output stalls below
+       the threshold.
+     - high
+     - Each p-well and deep n-well is tied to its diode's gate-drain node.
+     - ``make welltie`` (one stage, ss 0 C 0.70 V and ff 70 C 1.00 V):
+       with the gate-drain tie each stage moves +119 fC a cycle at ss and +65 fC at
+       ff, with no reverse charge on the blocking plateau and a well current
+       of 0.3 nA and 4.4 nA. The cathode tie moves -40 fC and -130 fC and its
+       well carries 3.0 uA and 23 uA. The bulk switch moves +61 fC and +42 fC. The planted fault ``well_tie_cathode`` must fail
+       coldstart_typical in ``signoff run``.
+   * - 2
+     - A tester clock at vddio level on a diffusion of the vin domain
+       forward-biases junctions and fights the ring.
+     - Test mode at ss with 1.62 V against 0.70 V, and vin at 0 V with tclk
+       toggling.
+     - high
+     - tclk, test_en and test_ext reach gates of vin-supplied inverters
+       only, and the transmission gates select vin-level clocks. Weak
+       pull-downs in the substrate hold open pads low.
+     - ``make testmode``: at ss 0 C 0.70 V with
+       vddio 1.62 V and 1.98 V and at ff 70 C 1.00 V with 1.98 V, clk follows
+       clk_int (100 ns period, 0.2 to 1.7 ns behind) while test_ext is 0 and
+       follows tclk (77 ns) while it is 1. The average current into tclk is
+       37 nA at ss and 0.51 uA at ff, which is the pad pull-down. In the field
+       clk_out stays below 20 nV and the mux draws 63 nA from vin at ff. With
+       vin at 0 V and tclk running, the average current into vin is 1.1 to
+       2.3 nA, the displacement of gate capacitance.
+   * - 3
+     - One fixed pair of trim codes at every corner starves the pump at ss
+       and drops the regulation floor at ff.
+     - startup at ss 0 C 0.70 V with the tt codes.
+     - high
+     - startup and regulation search both codes at 27 C at their own
+       process corner first, as production does, and print them.
+     - startup and regulation print ftrim_code and pgtrim_code at every
+       corner in ``signoff run``: RESULT_CODES
+   * - 4
+     - The regulation window's floor stacked up below 1.40 V at ff 70 C.
+     - 1.65 V trimmed edge, 120 mV drift, 120 mV hysteresis, 35 mV restart
+       droop.
+     - high
+     - Hysteresis of 50 to 80 mV, a temperature-compensated trip with at
+       most 60 mV drift, restart within 0.3 us.
+     - pg_trim prints vth_fall_v and hysteresis_mv at every corner and
+       temperature; regulation_min at ff 70 C: RESULT_FLOOR
+   * - 5
+     - A second pump step after the threshold crossing lifts vout above
+       1.95 V at ff 1.00 V with no load.
+     - Detector delay plus a full clock period at up to 25 MHz.
+     - high
+     - The clock driver latches pg while the clock is low, lets the transfer
+       in progress finish and then holds both phases still for as long as
+       pg is high. C stays near 3.4 pF, so one step is small.
+     - regulation_max at ff 70 C, 1.00 V, no load: RESULT_STEP
+   * - 6
+     - A regulation bench that precharges only the storage hides the droop
+       while the chain fills.
+     - ss 0 C 0.70 V with 1 uA, empty stage nodes.
+     - high
+     - regulation starts with the ring running and the stage nodes on a
+       staircase from vin to 1.60 V, and takes vout_min_v and vout_max_v
+       over the whole record.
+     - regulation at every corner in ``signoff run``. The start from empty
+       stage nodes is listed in signoff/pending.
+   * - 7
+     - A pump sized with ideal diodes has no margin once the non-overlap,
+       the swing floor and the node parasitic are counted.
+     - ss 0 C 0.70 V, where the non-overlap grows and the conduction window
+       shrinks.
+     - medium
+     - N and C come from the full output equation with Vt, Vphi, the
+       non-overlap and the clock frequency measured in the running chain at
+       ss 0 C 0.70 V, and Cs from the kit's junction models, the MIM bottom
+       plate and the deep n-well.
+     - ``make sizing``: at ss 0 C 0.70 V with the
+       ring on its 27 C code (6), Vt 0.531 V, Cs 77.4 fF, C 3.79 pF, f 6.68 MHz,
+       Vphi 0.703 V. The equation gives N = 22 and 2.10 uA at 1.85 V (27.5 %
+       above 1.65 uA); the simulated chain gives 4.07 uA. The non-overlap is
+       19.8 ns and the conduction window 73.6 % of the half period, which miss
+       their budgets of 8 ns and 75 %, and the phase takes 79 ns from 10 % to
+       90 % of its swing under load.
+   * - 8
+     - A start-up that never asserts pg runs its whole record.
+     - About 12 CPU minutes for one run.
+     - low
+     - startup stops at the first pg edge and runs only 20 us further.
+     - The elapsed time of CI is printed by ``.ci/run``.
+
+Second reading
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 22 8 20 20
+
+   * - #
+     - finding
+     - failing case
+     - severity
+     - fix
+     - run and result
+   * - 1
+     - Power-good stops the ring in test mode, so the counter would read a
+       fraction of the ring frequency.
+     - Test mode with the ring driving the pump past 1.70 V.
+     - high
+     - ring_osc takes tmode from the test mux and keeps running while it
+       is high. The clock driver still holds the pump on pg.
+     - RESULT_CASE1
+   * - 2
+     - A false early pg would pass the cold-start row with a short time.
+     - A detector that trips near 0.9 V while vout climbs, so the pump
+       hunts there.
+     - high
+     - startup also prints vout at the first pg edge and the lowest vout in
+       the 20 us after it, held to 1.50 V and 1.40 V by the project's rows
+       startup_pg_valid and startup_holds.
+     - RESULT_CASE2
+   * - 3
+     - With the tester clock the pump could run on after pg.
+     - ff 1.00 V, tester clock, no load.
+     - high
+     - The clock driver holds both phases for as long as pg is high,
+       whatever the clock source.
+     - The project's bench regulation_tester (row regulation_tester_max):
+       RESULT_CASE3
+   * - 4
+     - The level shifter was budgeted at 1.62 V only, where its pull-up is
+       weakest.
+     - ss 0 C, vin 0.70 V with vddio 1.98 V.
+     - medium
+     - The shifter is sized at ss 0 C 0.70 V against both 1.62 V and
+       1.98 V.
+     - ``make testmode`` at 1.98 V: RESULT_CASE4

@@ -1,0 +1,3 @@
+* pump port list with a missing stage
+.subckt dickson vin ph1 ph2 vout vss n1 n2 n4
+.ends
