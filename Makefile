@@ -1,5 +1,8 @@
 # siccoldstart build
 
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+
 CELLS := ring_osc clock_driver dickson pg_detector level_shifter test_mux
 BUILD := build
 NETLISTS := $(patsubst %,$(BUILD)/spice/%.spice,$(CELLS))

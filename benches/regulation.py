@@ -33,14 +33,13 @@ def run(corner, mode="field"):
     # Run until two whole regulation cycles are in the record
     session.command(f"stop when time > {CHUNK:g}")
     session.tran(1e-9, LIMIT, uic=False)
-    while True:
-        time = session.vector("time")
+
+    def next_stop(time):
         rises = crossings(time, session.vector("pg"), session.vector("vout") / 2, 1)
-        if len(rises) >= RISES or time[-1] >= LIMIT * 0.999:
-            break
-        session.command("delete all")
-        session.command(f"stop when time > {time[-1] + CHUNK:g}")
-        session.command("resume")
+        return time[-1] if len(rises) >= RISES else min(time[-1] + CHUNK, LIMIT)
+
+    time = session.run_on(next_stop)
+    rises = crossings(time, session.vector("pg"), session.vector("vout") / 2, 1)
 
     vin = session.vector("vin")
     vout = session.vector("vout")

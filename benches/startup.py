@@ -33,18 +33,11 @@ def run(corner):
     session.tran(1e-9, end)
 
     # Run on until a valid pg edge, then for a few regulation cycles more
-    while True:
-        time = session.vector("time")
+    def next_stop(time):
         valid = valid_rises(time, session.vector("pg"), session.vector("vout"))
-        if valid:
-            stop = min(valid[0] + HOLD, end)
-        else:
-            stop = min(time[-1] + CHUNK, end)
-        if time[-1] >= stop * 0.9999:
-            break
-        session.command("delete all")
-        session.command(f"stop when time > {stop:g}")
-        session.command("resume")
+        return min(valid[0] + HOLD if valid else time[-1] + CHUNK, end)
+
+    session.run_on(next_stop)
 
     time = session.vector("time")
     vin = session.vector("vin")

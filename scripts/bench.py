@@ -145,16 +145,13 @@ def osc_frequency(session, vin, periods=8):
     session.tran(0.5e-9, OSC_LIMIT)
 
     # Extend the record until enough edges follow the start-up
-    while True:
-        time = session.vector("time")
-        clock = session.vector("clk_int")
-        edges = crossings(time, clock, vin / 2, 1)
-        if len(edges) > OSC_SKIP + periods or time[-1] >= OSC_LIMIT * 0.999:
-            break
-        session.command("delete all")
-        session.command(f"stop when time > {time[-1] + OSC_CHUNK:g}")
-        session.command("resume")
-    session.command("delete all")
+    def next_stop(time):
+        edges = crossings(time, session.vector("clk_int"), vin / 2, 1)
+        return time[-1] if len(edges) > OSC_SKIP + periods else min(time[-1] + OSC_CHUNK, OSC_LIMIT)
+
+    time = session.run_on(next_stop)
+    clock = session.vector("clk_int")
+    edges = crossings(time, clock, vin / 2, 1)
     session.clear()
     if len(edges) <= OSC_SKIP + periods:
         raise MeasureError(f"{len(edges)} ring edges in {OSC_LIMIT * 1e6:g} us")

@@ -111,5 +111,17 @@ class Session:
         self.command(f"tran {step:g} {stop:g} {start:g}{' uic' if uic else ''}")
         return self.vector("time")
 
+    def run_on(self, next_stop):
+        """Resume a stopped transient until next_stop(time) gives a time already reached."""
+        while True:
+            time = self.vector("time")
+            stop = next_stop(time)
+            if time[-1] >= stop * 0.9999:
+                self.command("delete all")
+                return time
+            self.command("delete all")
+            self.command(f"stop when time > {stop:g}")
+            self.command("resume")
+
     def clear(self):
         self.command("destroy all")

@@ -135,6 +135,12 @@ def main():
     print("stages_n = %d" % n)
     print("formula_iout_ua = %.3f" % formula_ua)
     print("formula_margin = %.3f" % (formula_ua / REQUIRED_UA - 1))
+    from bench import pump_stages
+    built = pump_stages(os.path.join(folder, "cells.spice"))
+    built_ua = output_current(chain["vin_v"], VOUT_CHECK, built, **args) * 1e6
+    print("built_stages_n = %d" % built)
+    print("built_formula_iout_ua = %.3f" % built_ua)
+    print("built_formula_margin = %.3f" % (built_ua / REQUIRED_UA - 1))
     print("simulated_iout_ua = %.3f" % chain["iout_ua"])
     print("simulated_margin = %.3f" % (chain["iout_ua"] / REQUIRED_UA - 1))
     return 0

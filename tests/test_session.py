@@ -26,14 +26,18 @@ def test_a_still_clock_fails(tmp_path):
         osc_frequency(session, 0.8)
 
 
-def test_pg_search_finds_the_nearest_code(tmp_path):
-    corner = Corner.at(tmp_path, CASES / "empty_header.spice", CASES / "pg_ideal.spice",
-                       "tt", 0.8, 27)
+def search(tmp_path, case):
+    corner = Corner.at(tmp_path, CASES / "empty_header.spice", CASES / case, "tt", 0.8, 27)
     session = Session(tmp_path / "pg.log")
     deck, top_time, end_time = pg_deck(corner)
     session.load(deck)
     code, found = pg_search(session, top_time, end_time)
     print(f"code {code}, slow thresholds {found}")
+    return code, found
+
+
+def test_pg_search_finds_the_nearest_code(tmp_path):
+    code, found = search(tmp_path, "pg_ideal.spice")
     assert code == 8
     assert sorted(found) == [7, 8, 9]
     assert found[8] == pytest.approx(1.71, abs=3e-3)
@@ -41,13 +45,7 @@ def test_pg_search_finds_the_nearest_code(tmp_path):
 
 def test_pg_search_sees_through_the_fast_ramp_lag(tmp_path):
     # A 2 us lag reads 100 mV late on the fast ramp and 10 mV late on the slow one
-    corner = Corner.at(tmp_path, CASES / "empty_header.spice", CASES / "pg_lagging.spice",
-                       "tt", 0.8, 27)
-    session = Session(tmp_path / "pg.log")
-    deck, top_time, end_time = pg_deck(corner)
-    session.load(deck)
-    code, found = pg_search(session, top_time, end_time)
-    print(f"code {code}, slow thresholds {found}")
+    code, found = search(tmp_path, "pg_lagging.spice")
     assert code == 7
     assert found[7] == pytest.approx(1.695, abs=4e-3)
     assert {6, 8} <= set(found)

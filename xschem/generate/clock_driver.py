@@ -2,7 +2,7 @@
 
 import sys
 
-from sheet import Sheet
+from sheet import Gates, Sheet
 
 LP = 0.35
 LN = 0.15
@@ -12,37 +12,11 @@ def build(path, buf=((12, 3), (48, 12), (200, 56)), nand_latch=(12, 2), rdel=(0.
     s = Sheet()
     for i, (kind, p) in enumerate([("iopin", "vin"), ("iopin", "vss"), ("ipin", "clk"), ("ipin", "pg"), ("opin", "ph1"), ("opin", "ph2")]):
         s.port(kind, p, -400, -400 + 40 * i)
-    col = [0]
+    gates = Gates(s, LP, LN)
+    inv, nand = gates.inv, gates.nand
 
-    def place():
-        col[0] += 1
-        return 260 * col[0]
-
-    def inv(tag, a, y, wp, wn, why, lp=LP, ln=LN):
-        x = place()
-        s.fet("pfet", "MP" + tag, x, 0, y, a, "vin", "vin", wp, lp, why)
-        s.fet("nfet", "MN" + tag, x, 200, y, a, "vss", "vss", wn, ln, why)
-
-    def nand(tag, a, b, y, wp, wn, why):
-        x = place()
-        s.fet("pfet", "MPA" + tag, x, 0, y, a, "vin", "vin", wp, LP, why)
-        s.fet("nfet", "MNA" + tag, x, 200, y, a, "nd" + tag, "vss", wn, LN, why)
-        x = place()
-        s.fet("pfet", "MPB" + tag, x, 0, y, b, "vin", "vin", wp, LP, why)
-        s.fet("nfet", "MNB" + tag, x, 200, "nd" + tag, b, "vss", "vss", wn, LN, why)
-
-    def nor2(tag, a, b, y, wp, wn, why):
-        x = place()
-        s.fet("pfet", "MPA" + tag, x, 0, "nr" + tag, a, "vin", "vin", wp, LP, why)
-        s.fet("nfet", "MNA" + tag, x, 200, y, a, "vss", "vss", wn, LN, why)
-        x = place()
-        s.fet("pfet", "MPB" + tag, x, 0, y, b, "nr" + tag, "vin", wp, LP, why)
-        s.fet("nfet", "MNB" + tag, x, 200, y, b, "vss", "vss", wn, LN, why)
-
-    def tg(tag, a, y, gn, gp, w, why, l=(LN, LP)):
-        x = place()
-        s.fet("pfet", "MPT" + tag, x, 0, a, gp, y, "vin", w[0], l[1], why)
-        s.fet("nfet", "MNT" + tag, x, 200, a, gn, y, "vss", w[1], l[0], why)
+    def tg(tag, a, y, gn, gp, w, why):
+        gates.tg(tag, a, y, gn, gp, w[0], w[1], why)
 
     # pg enters on gates only
     inv("pg", "pg", "pgb", 1, 0.42, "pg on gates only, min size")
@@ -57,7 +31,7 @@ def build(path, buf=((12, 3), (48, 12), (200, 56)), nand_latch=(12, 2), rdel=(0.
     nand("n1", "gclkb", "p2r", "p1a", nand_latch[0], nand_latch[1], "non-overlap latch, n stack")
     nand("n2", "gclk", "p1r", "p2a", nand_latch[0], nand_latch[1], "non-overlap latch, n stack")
     for phase in ("1", "2"):
-        x = place()
+        x = gates.place()
         s.res("R" + phase, x, 0, "p%sa" % phase, "p%sr" % phase, "vss", rdel[0], rdel[1], "RC sets the non-overlap floor at ff")
         s.cap("C" + phase, x, 200, "p%sr" % phase, "vss", cdel, cdel, "RC delay, supply independent")
     for phase in ("1", "2"):
