@@ -3,6 +3,8 @@
 import pathlib
 import sys
 
+import numpy as np
+
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "scripts"))
 
 from bench import main, report, say, set_temp
@@ -14,8 +16,14 @@ HOLD = 20e-6
 CHUNK = 20e-6
 
 
-def valid_rises(time, pg, vout):
-    return rises_above(time, pg, vout, STEP_START, VALID_PG_V)
+def pg_level(vin, vout):
+    """Level at which pg counts as high: half its own swing, or half of vin once it
+    is below vin, because pg only acts through gates supplied from vin."""
+    return np.maximum(vout, vin) / 2
+
+
+def valid_rises(time, pg, vin, vout):
+    return rises_above(time, pg, pg_level(vin, vout), vout, STEP_START, VALID_PG_V)
 
 
 def run(corner):
@@ -34,7 +42,8 @@ def run(corner):
 
     # Run on until a valid pg edge, then for a few regulation cycles more
     def next_stop(time):
-        valid = valid_rises(time, session.vector("pg"), session.vector("vout"))
+        valid = valid_rises(time, session.vector("pg"), session.vector("vin"),
+                            session.vector("vout"))
         return min(valid[0] + HOLD if valid else time[-1] + CHUNK, end)
 
     session.run_on(next_stop)
@@ -54,9 +63,9 @@ def run(corner):
         say(f"no full-swing pump clock: {error}")
 
     # Power-good, and whether vout had really arrived
-    rises = crossings(time, pg, vout / 2, 1)
+    rises = crossings(time, pg, pg_level(vin, vout), 1)
     rises = rises[rises > STEP_START]
-    valid = valid_rises(time, pg, vout)
+    valid = valid_rises(time, pg, vin, vout)
     if len(rises):
         report("vout_at_pg_v", value_at(time, vout, rises[0]))
     if len(rises) and (not valid or rises[0] < valid[0]):

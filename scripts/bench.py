@@ -5,7 +5,7 @@ import pathlib
 import re
 import sys
 
-from measure import MeasureError, bits, crossings, frequency, nearest_code, value_at
+from measure import MeasureError, bits, crossings, nearest_code, settled_frequency, value_at
 from ngspice import Session, SimulationError
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
@@ -17,7 +17,7 @@ OSC_CODES = range(8)
 OSC_UNTRIMMED = 4
 OSC_CHUNK = 1e-6
 OSC_LIMIT = 30e-6
-OSC_SKIP = 3
+OSC_SETTLED = 0.005
 PG_TARGET_V = 1.70
 PG_CODES = range(16)
 PG_UNTRIMMED = 8
@@ -139,23 +139,26 @@ def osc_deck(corner):
 
 
 def osc_frequency(session, vin, periods=8):
-    """Ring frequency at a supply, over whole periods after its start-up."""
+    """Ring frequency at a supply, once its bias has settled after start-up."""
     session.command(f"alter vteg dc={vin:g}")
     session.command(f"stop when time > {OSC_CHUNK:g}")
     session.tran(0.5e-9, OSC_LIMIT)
 
-    # Extend the record until enough edges follow the start-up
+    # Extend the record until the last periods agree with the ones before them
     def next_stop(time):
-        edges = crossings(time, session.vector("clk_int"), vin / 2, 1)
-        return time[-1] if len(edges) > OSC_SKIP + periods else min(time[-1] + OSC_CHUNK, OSC_LIMIT)
+        clock = session.vector("clk_int")
+        if settled_frequency(time, clock, vin / 2, periods, OSC_SETTLED) is not None:
+            return time[-1]
+        return min(time[-1] + OSC_CHUNK, OSC_LIMIT)
 
     time = session.run_on(next_stop)
     clock = session.vector("clk_int")
-    edges = crossings(time, clock, vin / 2, 1)
     session.clear()
-    if len(edges) <= OSC_SKIP + periods:
-        raise MeasureError(f"{len(edges)} ring edges in {OSC_LIMIT * 1e6:g} us")
-    return frequency(time, clock, vin / 2, periods)
+    value = settled_frequency(time, clock, vin / 2, periods, OSC_SETTLED)
+    if value is None:
+        edges = len(crossings(time, clock, vin / 2, 1))
+        raise MeasureError(f"ring not settled in {OSC_LIMIT * 1e6:g} us ({edges} edges)")
+    return value
 
 
 def osc_search(session):

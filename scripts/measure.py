@@ -45,6 +45,18 @@ def frequency(t, v, level, periods):
     return periods / span
 
 
+def settled_frequency(t, v, level, periods, tolerance):
+    """Frequency over the last periods, or None while they differ from the periods before them by more than the tolerance."""
+    edges = crossings(t, v, level, 1)
+    if len(edges) < 2 * periods + 1:
+        return None
+    last = edges[-1] - edges[-1 - periods]
+    before = edges[-1 - periods] - edges[-1 - 2 * periods]
+    if abs(last - before) > tolerance * last:
+        return None
+    return periods / last
+
+
 def first_full_cycle(t, v, high, low, after=0.0):
     """End of the first cycle that rises past high and then falls past low, after a time."""
     t, v = _arrays(t, v)
@@ -59,11 +71,12 @@ def first_full_cycle(t, v, high, low, after=0.0):
     return falls[0]
 
 
-def rises_above(t, signal, supply, after, minimum):
-    """Rising edges of a signal through half its supply, after a time, where the supply has reached a minimum."""
+def rises_above(t, signal, level, supply, after, minimum):
+    """Rising edges of a signal through a level, after a time, where the supply has reached a minimum."""
     t, signal = _arrays(t, signal)
+    t, level = _arrays(t, level)
     t, supply = _arrays(t, supply)
-    edges = crossings(t, signal, supply / 2, 1)
+    edges = crossings(t, signal, level, 1)
     return [float(edge) for edge in edges
             if edge > after and np.interp(edge, t, supply) >= minimum]
 

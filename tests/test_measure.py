@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from measure import (MeasureError, average, bits, crossings, first_full_cycle, frequency,
-                     nearest_code, rises_above, value_at)
+                     nearest_code, rises_above, settled_frequency, value_at)
 
 
 def square(frequency_hz, duration, rise=1e-9, high=0.8, steps_per_period=400):
@@ -140,7 +140,7 @@ def _pg_record():
 
 def test_rises_above_skips_an_early_edge():
     t, pg, vout = _pg_record()
-    edges = rises_above(t, pg, vout, 0.0, 1.5)
+    edges = rises_above(t, pg, vout / 2, vout, 0.0, 1.5)
     print(f"edges at {edges}")
     assert len(edges) == 1
     assert edges[0] == pytest.approx(8e-6, abs=2e-9)
@@ -148,16 +148,58 @@ def test_rises_above_skips_an_early_edge():
 
 def test_rises_above_keeps_both_edges_with_a_low_minimum():
     t, pg, vout = _pg_record()
-    edges = rises_above(t, pg, vout, 0.0, 0.3)
+    edges = rises_above(t, pg, vout / 2, vout, 0.0, 0.3)
     assert [round(edge * 1e6, 2) for edge in edges] == [2.0, 8.0]
 
 
 def test_rises_above_honours_the_start_time():
     t, pg, vout = _pg_record()
-    assert rises_above(t, pg, vout, 9e-6, 0.0) == []
+    assert rises_above(t, pg, vout / 2, vout, 9e-6, 0.0) == []
 
 
 def test_rises_above_rejects_unequal_records():
     t, pg, vout = _pg_record()
     with pytest.raises(MeasureError):
-        rises_above(t, pg, vout[:-1], 0.0, 1.5)
+        rises_above(t, pg, vout / 2, vout[:-1], 0.0, 1.5)
+
+
+def test_rises_above_a_level_that_a_blip_never_reaches():
+    # A 120 mV blip at vout near 0.15 V passes half of vout, not half of a 0.7 V input
+    t, pg, vout = _pg_record()
+    blip = np.where((t > 0.5e-6) & (t < 1e-6), 0.12, np.where(t < 3e-6, 0.0, pg))
+    with_vout = rises_above(t, blip, vout / 2, vout, 0.0, 0.0)
+    with_input = rises_above(t, blip, np.maximum(vout, 0.7) / 2, vout, 0.0, 0.0)
+    assert [round(edge * 1e6, 1) for edge in with_vout] == [0.5, 8.0]
+    assert [round(edge * 1e6, 1) for edge in with_input] == [8.0]
+
+
+# Frequency of a ring whose bias is still settling
+
+def chirp(start_hz, end_hz, duration, steps=200000):
+    t = np.linspace(0.0, duration, steps)
+    rate = start_hz + (end_hz - start_hz) * t / duration
+    phase = np.cumsum(rate) * (t[1] - t[0])
+    return t, np.where(phase % 1.0 < 0.5, 0.8, 0.0)
+
+
+def test_settled_frequency_of_a_steady_clock():
+    t, v = square(10e6, 3e-6)
+    assert settled_frequency(t, v, 0.4, 8, 0.005) == pytest.approx(10e6, rel=1e-3)
+
+
+def test_settled_frequency_waits_for_a_falling_frequency():
+    # 15 MHz falling to 11 MHz: the last periods still differ by a few percent
+    t, v = chirp(15e6, 11e6, 3e-6)
+    assert settled_frequency(t, v, 0.4, 8, 0.005) is None
+    assert settled_frequency(t, v, 0.4, 8, 0.2) == pytest.approx(11.3e6, rel=0.03)
+
+
+def test_settled_frequency_needs_two_windows():
+    t, v = square(10e6, 1.2e-6)
+    assert settled_frequency(t, v, 0.4, 8, 0.005) is None
+
+
+def test_settled_frequency_rejects_unequal_records():
+    t, v = square(10e6, 3e-6)
+    with pytest.raises(MeasureError):
+        settled_frequency(t, v[:-1], 0.4, 8, 0.005)
