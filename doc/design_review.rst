@@ -1,11 +1,11 @@
 Design review
 =============
 
-The plan of siccoldstart was reviewed before any circuit was designed, by
-working concrete cases through it at the worst corner. A second reading of the
+Before any circuit of siccoldstart was designed, concrete cases were worked
+through its plan at the worst corner. A second reading of the
 plan and the specification added four cases. This page keeps each finding,
 the fix that the design carries, and the run that covers it. Figures come from
-the schematic unless a row says otherwise, and each names the run that made it.
+the schematic unless a row says otherwise, and each names the run that made it. Figures from ``signoff run`` are those of the run in ``.ci/run``.
 
 Review of the plan
 ------------------
@@ -33,8 +33,12 @@ Review of the plan
        with the gate-drain tie each stage moves +119 fC a cycle at ss and +65 fC at
        ff, with no reverse charge on the blocking plateau and a well current
        of 0.3 nA and 4.4 nA. The cathode tie moves -40 fC and -130 fC and its
-       well carries 3.0 uA and 23 uA. The bulk switch moves +61 fC and +42 fC. The planted fault ``well_tie_cathode`` must fail
-       coldstart_typical in ``signoff run``.
+       well carries 3.0 uA and 23 uA. The bulk switch moves +61 fC and
+       +42 fC. In the whole circuit the planted cathode tie slows the cold
+       start at tt from 11.0 us to 33.1 us (86 us at ss) without stopping
+       it, so coldstart_typical does not catch it (a listed miss in
+       signoff/pending). input_power catches it: 96 uW against 60 uW at tt
+       (fault well_tie_cathode_power).
    * - 2
      - A tester clock at vddio level on a diffusion of the vin domain
        forward-biases junctions and fights the ring.
@@ -60,7 +64,9 @@ Review of the plan
      - startup and regulation search both codes at 27 C at their own
        process corner first, as production does, and print them.
      - startup and regulation print ftrim_code and pgtrim_code at every
-       corner in ``signoff run``: RESULT_CODES
+       corner in ``signoff run``: ftrim 4, 7 and 2 and pgtrim 7, 4 and 11 at
+       tt, ss and ff. The cold start at ss 0 C 0.70 V asserts pg after
+       24.2 us.
    * - 4
      - The regulation window's floor stacked up below 1.40 V at ff 70 C.
      - 1.65 V trimmed edge, 120 mV drift, 120 mV hysteresis, 35 mV restart
@@ -69,7 +75,10 @@ Review of the plan
      - Hysteresis of 50 to 80 mV, a temperature-compensated trip with at
        most 60 mV drift, restart within 0.3 us.
      - pg_trim prints vth_fall_v and hysteresis_mv at every corner and
-       temperature; regulation_min at ff 70 C: RESULT_FLOOR
+       temperature. The falling threshold is at least 1.620 V, and the
+       rising threshold moves by at most 26 mV from 27 C. regulation_min
+       at ff 70 C with 1 uA is 1.499 V. The hysteresis is 34 to 38 mV at
+       ss, below its 50 mV budget, see doc/notes/pg_detector-design.md.
    * - 5
      - A second pump step after the threshold crossing lifts vout above
        1.95 V at ff 1.00 V with no load.
@@ -78,7 +87,8 @@ Review of the plan
      - The clock driver latches pg while the clock is low, lets the transfer
        in progress finish and then holds both phases still for as long as
        pg is high. C stays near 3.4 pF, so one step is small.
-     - regulation_max at ff 70 C, 1.00 V, no load: RESULT_STEP
+     - regulation_max at ff 70 C, 1.00 V, no load: 1.763 V. The highest
+       figure at any corner is 1.855 V (ss, 1.00 V, no load).
    * - 6
      - A regulation bench that precharges only the storage hides the droop
        while the chain fills.
@@ -100,12 +110,13 @@ Review of the plan
        ss 0 C 0.70 V, and Cs from the kit's junction models, the MIM bottom
        plate and the deep n-well.
      - ``make sizing``: at ss 0 C 0.70 V with the
-       ring on its 27 C code (6), Vt 0.531 V, Cs 77.4 fF, C 3.79 pF, f 6.68 MHz,
-       Vphi 0.703 V. The equation gives N = 22 and 2.10 uA at 1.85 V (27.5 %
-       above 1.65 uA); the simulated chain gives 4.07 uA. The non-overlap is
-       19.8 ns and the conduction window 73.6 % of the half period, which miss
-       their budgets of 8 ns and 75 %, and the phase takes 79 ns from 10 % to
-       90 % of its swing under load.
+       ring on its 27 C code (7), Vt 0.529 V, Cs 77.4 fF, C 3.79 pF, f 6.97 MHz,
+       Vphi 0.703 V. The equation asks for N = 20 (2.05 uA at 1.85 V, 24 %
+       above 1.65 uA); the chain is built with 22 stages (2.26 uA by the
+       equation, 4.11 uA simulated), see doc/notes/dickson-sizing.md. The
+       non-overlap is 19.7 ns and the conduction window 72.5 % of the half
+       period, which miss their budgets of 8 ns and 75 %, and the phase takes
+       73 ns from 10 % to 90 % of its swing under load.
    * - 8
      - A start-up that never asserts pg runs its whole record.
      - About 12 CPU minutes for one run.
@@ -133,7 +144,10 @@ Second reading
      - high
      - ring_osc takes tmode from the test mux and keeps running while it
        is high. The clock driver still holds the pump on pg.
-     - RESULT_CASE1
+     - The project's bench regulation_monitor (row monitor_clock_pg) runs
+       regulation in test mode and reads clk_out while pg is high:
+       10.09 MHz at tt. The counter is not built yet; its bench must also
+       run with pg high, as signoff/pending says.
    * - 2
      - A false early pg would pass the cold-start row with a short time.
      - A detector that trips near 0.9 V while vout climbs, so the pump
@@ -142,7 +156,11 @@ Second reading
      - startup also prints vout at the first pg edge and the lowest vout in
        the 20 us after it, held to 1.50 V and 1.40 V by the project's rows
        startup_pg_valid and startup_holds.
-     - RESULT_CASE2
+     - A pg edge counts only where pg passes half of vout or of vin,
+       whichever is higher, because pg acts through vin-supplied gates; an
+       edge below 1.50 V makes t_pg_us wait for a valid one, or print the
+       record length. vout at the first pg edge is 1.687 V at worst
+       (ff).
    * - 3
      - With the tester clock the pump could run on after pg.
      - ff 1.00 V, tester clock, no load.
@@ -150,7 +168,7 @@ Second reading
      - The clock driver holds both phases for as long as pg is high,
        whatever the clock source.
      - The project's bench regulation_tester (row regulation_tester_max):
-       RESULT_CASE3
+       1.854 V at worst (ss), with ff at 1.762 V.
    * - 4
      - The level shifter was budgeted at 1.62 V only, where its pull-up is
        weakest.
@@ -158,4 +176,7 @@ Second reading
      - medium
      - The shifter is sized at ss 0 C 0.70 V against both 1.62 V and
        1.98 V.
-     - ``make testmode`` at 1.98 V: RESULT_CASE4
+     - ``make testmode`` at 1.98 V: clk_out follows clk_int with a 100 ns
+       period at ss 0 C 0.70 V. At 20 MHz the duty of clk_out is 54 % at
+       1.98 V and 51 % at 1.62 V (doc/notes/level_shifter-duty.md). The
+       counter bench, which must add the 1.98 V case, is not built yet.

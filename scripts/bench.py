@@ -260,11 +260,11 @@ def pg_search(session, top_time, end_time):
     estimate = dict(coarse)
     while True:
         best = nearest_code(estimate, PG_TARGET_V)
-        todo = [code for code in (best - 1, best, best + 1)
+        unmeasured = [code for code in (best - 1, best, best + 1)
                 if code in PG_CODES and code not in tried]
-        if not todo:
+        if not unmeasured:
             break
-        for code in todo:
+        for code in unmeasured:
             tried.add(code)
             set_code(session, "pgtrim", 4, code)
             try:

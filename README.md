@@ -39,38 +39,40 @@ Every figure below comes from the schematic (leaf cells netlisted from xschem wi
 | row | limit | worst figure | corner | met |
 |---|---|---|---|---|
 | coldstart_typical | pg within 300 us of a step to 0.70 V | 11.0 us | tt | yes |
-| coldstart | pg within 300 us, every corner | 24.3 us | ss | yes, schematic |
+| coldstart | pg within 300 us, every corner | 24.2 us | ss | yes, schematic |
 | oscillator_start | first full pump clock within 20 us | 1.00 us | ss | yes |
 | regulation_min | vout at least 1.40 V, 0.70 and 1.00 V, 0 and 1 uA | 1.499 V | ff, 1.00 V, 1 uA | yes, schematic |
-| regulation_max | vout at most 1.95 V, same cases | 1.857 V | ss, 1.00 V, no load | yes, schematic |
+| regulation_max | vout at most 1.95 V, same cases | 1.855 V | ss, 1.00 V, no load | yes, schematic |
 | input_power | at most 60 uW at 0.80 V, 1 uA | 28.3 uW | tt | yes |
 | pg_rise_trimmed | 1.70 V +/- 50 mV after trim at 27 C | 1.693 to 1.710 V | tt, ss, ff | yes |
-| pg_rise_mismatch | same, 20 mismatch seeds | 1.690 to 1.709 V | tt | yes |
+| pg_rise_mismatch | same, 20 mismatch seeds | 1.6895 to 1.7092 V | tt | yes |
 | pg_rise_temperature | 1.50 to 1.85 V at 0 and 70 C | 1.674 to 1.731 V | tt 70 C, ss 0 C | yes |
-| oscillator_trimmed | 9 to 11 MHz after trim at 27 C, 0.80 V | 9.85 to 10.16 MHz | ff, ss | yes |
-| oscillator_floor | at least 2 MHz with the 27 C code | 7.19 MHz | ss | yes |
+| oscillator_trimmed | 9 to 11 MHz after trim at 27 C, 0.80 V | 9.85 to 10.09 MHz | ff, tt | yes |
+| oscillator_floor | at least 2 MHz with the 27 C code | 6.99 MHz | ss | yes |
 | counter_match | within one count | not built | | listed in signoff/pending |
 | model_agreement | within 15 % | not built | | listed in signoff/pending |
 | logic and flow rows | | not built | | listed in signoff/pending |
 | coldstart_0v55 (stretch) | pg within 300 us from 0.55 V | no pg in 320 us | tt | no |
-| coldstart_fast (stretch) | pg within 80 us | 24.3 us | ss | yes |
+| coldstart_fast (stretch) | pg within 80 us | 24.2 us | ss | yes |
 
-Untrimmed figures, reported without a limit: the rising threshold is 1.647 V (ff), 1.713 V (tt) and 1.789 V (ss) at code 8, with 20 seeds at tt spreading from 1.639 to 1.774 V; the oscillator runs at 14.6 MHz (ff), 10.1 MHz (tt) and 9.35 MHz (ss) at code 4, 27 C and 0.80 V.
+Untrimmed figures, reported without a limit: the rising threshold is 1.647 V (ff), 1.713 V (tt) and 1.789 V (ss) at code 8, with 20 seeds at tt spreading from 1.639 to 1.774 V (1.589 to 1.839 V as mean and 3 sigma); the oscillator runs at 11.38 MHz (ff), 10.09 MHz (tt) and 8.57 MHz (ss) at code 4, 27 C and 0.80 V.
 
 The project adds rows of its own for cases that the review of the plan found:
 
 | row | limit | worst figure | corner |
 |---|---|---|---|
-| startup_pg_valid | vout at the first pg edge at least 1.50 V | VALID_FIGURE | VALID_CORNER |
+| startup_pg_valid | vout at the first pg edge at least 1.50 V | 1.687 V | ff |
 | startup_holds | vout at least 1.40 V over 20 us after pg | 1.562 V | ff |
 | regulation_tester_max | vout at most 1.95 V with the tester clock running, 1.00 V, no load | 1.854 V | ss |
 | monitor_clock_pg | clk_out at 9 to 11 MHz in test mode while pg is high | 10.09 MHz | tt |
 
-Trim codes found at 27 C by the benches (ftrim, pgtrim): tt 4 and 7, ss 6 and 4, ff 2 and 11.
+Trim codes found at 27 C by the benches (ftrim, pgtrim): tt 4 and 7, ss 7 and 4, ff 2 and 11.
 
-In regulation at tt, vout stays between 1.570 and 1.801 V over the four cases of input and load, and the input power is 28.3 uW at 0.80 V with 1 uA.
+In regulation at tt, vout stays between 1.570 and 1.802 V over the four cases of input and load, and the input power is 28.3 uW at 0.80 V with 1 uA.
 
-What is not met or not built yet is listed in signoff/pending, which `.ci/run` prints.
+A few of the plan's internal budgets are missed while every row above is met. At ss 0 C 0.70 V the phase non-overlap is 19.7 ns (budget 8 ns), the diode conduction window is 72.5 % of the half period (budget 75 %) and a phase takes 73 ns from 10 % to 90 % of its swing under load (`make sizing`). The power-good hysteresis is 34 to 38 mV at ss (budget 50 to 80 mV, pg_trim). The notes in doc/notes/ give the cause of each.
+
+What is not met or not built yet is listed in signoff/pending, which `.ci/run` prints. The whole of `.ci/run` took 18 minutes on 8 cores.
 
 ## Blocks
 

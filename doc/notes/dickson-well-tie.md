@@ -24,3 +24,7 @@ Every p-well and deep n-well in xschem/dickson.sch is tied to the gate-drain nod
 ## Open point
 
 The whole-cycle reverse share printed by the same decks (`reverse_share_*`) is 25 % at ss and 39 % at ff for the gate-drain tie. It counts the displacement current through the diode's own gate and junction capacitances at every phase edge, which integrates to zero over a cycle. The blocking-plateau figure (`blocking_reverse_share_*`) excludes the edges. Which of the two the 5 % limit applies to must be settled before the corners are closed.
+
+## In the whole circuit
+
+The cathode tie, planted as the fault in tests/faults/well_tie_cathode.patch, does not stop the 22-stage chain. The cold start at 0.70 V takes 33.1 us at tt and 86.4 us at ss instead of 11.0 us and 24.3 us, and the back-flow shows in the input power in regulation, 96 uW against 28 uW at tt with 0.80 V and 1 uA (startup and regulation benches, schematic, run on a patched copy). The chain's current margin outlasts the back-flow, so coldstart_typical cannot catch this fault, while input_power does.
