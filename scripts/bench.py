@@ -261,7 +261,7 @@ def pg_search(session, top_time, end_time):
     while True:
         best = nearest_code(estimate, PG_TARGET_V)
         unmeasured = [code for code in (best - 1, best, best + 1)
-                if code in PG_CODES and code not in tried]
+                      if code in PG_CODES and code not in tried]
         if not unmeasured:
             break
         for code in unmeasured:

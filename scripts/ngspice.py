@@ -116,10 +116,9 @@ class Session:
         while True:
             time = self.vector("time")
             stop = next_stop(time)
-            if time[-1] >= stop * 0.9999:
-                self.command("delete all")
-                return time
             self.command("delete all")
+            if time[-1] >= stop * 0.9999:
+                return time
             self.command(f"stop when time > {stop:g}")
             self.command("resume")
 
