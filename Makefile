@@ -6,7 +6,7 @@ export PDK_ROOT
 CELLS := ring_osc clock_driver dickson pg_detector level_shifter test_mux
 BUILD := build
 NETLISTS := $(patsubst %,$(BUILD)/spice/%.spice,$(CELLS))
-CORNERS := $(patsubst %,$(BUILD)/corners/%.spice,tt ss ff)
+CORNERS := $(patsubst %,$(BUILD)/corners/%.spice,tt ss ff ss_caplow)
 
 .PHONY: all netlists corners clean
 
@@ -41,7 +41,7 @@ clean:
 .PHONY: startup test
 
 startup: netlists
-	signoff sim signoff/siccoldstart.toml startup --corner tt
+	signoff sim signoff/siccoldstart.toml startup --corner tt --at vdd=0.70
 
 test: netlists corners
 	python3 -m pytest --version >/dev/null 2>&1 || python3 -m pip install -q pytest

@@ -50,6 +50,11 @@ def run(corner, mode="field"):
     report("pg_rises", len(rises))
     if len(rises) >= 2:
         report("pin_uw", average(time, vin * current, rises[0], rises[-1]) * 1e6)
+
+        # Steady window over whole cycles, apart from the start
+        cycles = (time >= rises[0]) & (time <= rises[-1])
+        report("vout_cycle_min_v", vout[cycles].min())
+        report("vout_cycle_max_v", vout[cycles].max())
     else:
         say("fewer than two pg rises: no whole cycle to average input power over")
 

@@ -9,11 +9,15 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "scripts"))
 
 from bench import main, report, say, set_temp
 from circuit import STEP_RISE, STEP_START, VALID_PG_V, apply_codes, deck, trim
-from measure import MeasureError, crossings, first_full_cycle, rises_above, value_at
+from measure import MeasureError, crossings, first_full_cycle, rises_above, stall_start, value_at
 
 LIMIT = 320e-6
 HOLD = 20e-6
 CHUNK = 20e-6
+
+# A cold start that no longer lifts vout ends early, with no t_pg_us
+STALL_CYCLES = 200
+STALL_RISE = 1e-3
 
 
 def pg_level(vin, vout):
@@ -36,15 +40,24 @@ def run(corner):
     set_temp(session, corner.temp)
     apply_codes(session, osc_code, pg_code)
     session.command("stop when v(pg_valid) > 0.1")
+    session.command(f"stop when time > {CHUNK:g}")
     say(f"{corner.name} {corner.temp:g} C, step to {corner.vdd:g} V")
     end = STEP_START + LIMIT
     session.tran(1e-9, end)
+
+    def stalled(time):
+        edges = crossings(time, session.vector("xcs.ph2"), session.vector("vin") / 2, 1)
+        return stall_start(time, session.vector("vout"), edges, STALL_CYCLES, STALL_RISE)
 
     # Run on until a valid pg edge, then for a few regulation cycles more
     def next_stop(time):
         valid = valid_rises(time, session.vector("pg"), session.vector("vin"),
                             session.vector("vout"))
-        return min(valid[0] + HOLD if valid else time[-1] + CHUNK, end)
+        if valid:
+            return min(valid[0] + HOLD, end)
+        if stalled(time) is not None:
+            return time[-1]
+        return min(time[-1] + CHUNK, end)
 
     session.run_on(next_stop)
 
@@ -71,11 +84,15 @@ def run(corner):
     if len(rises) and (not valid or rises[0] < valid[0]):
         say(f"pg asserted early, with vout below {VALID_PG_V} V")
     if not valid:
-        # Print the record length so that the row fails with a figure, not a gap
-        say(f"no pg edge with vout above {VALID_PG_V} V; vout reached {vout.max():.3f} V")
-        say("t_pg_us below is the record length, a lower bound")
-        report("t_pg_us", (time[-1] - STEP_START) * 1e6)
+        # Leave t_pg_us out, so that the row fails for want of a figure
+        say(f"no pg edge with vout above {VALID_PG_V} V; vout reached {vout.max():.4f} V")
         report("vout_end_v", vout[-1])
+        stall = stalled(time)
+        if stall is None:
+            say("the record ended without power-good")
+            return
+        say(f"vout rose less than {STALL_RISE * 1e3:g} mV over the last {STALL_CYCLES} pump clock cycles")
+        report("t_stall_us", (stall - STEP_START) * 1e6)
         return
     t_pg = valid[0]
     report("t_pg_us", (t_pg - STEP_START) * 1e6)

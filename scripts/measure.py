@@ -81,6 +81,26 @@ def rises_above(t, signal, level, supply, after, minimum):
             if edge > after and np.interp(edge, t, supply) >= minimum]
 
 
+def stall_start(t, v, edges, cycles, rise):
+    """Start of the last given number of clock cycles when v rose by less than rise over them, else None."""
+    t, v = _arrays(t, v)
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1 or not np.all(np.isfinite(edges)) or np.any(np.diff(edges) < 0):
+        raise MeasureError("clock edges must be finite times in order")
+    if cycles < 1 or rise <= 0:
+        raise MeasureError("a stall needs at least one cycle and a positive rise")
+    if len(edges) < cycles + 1:
+        return None
+    start = float(edges[-1 - cycles])
+    before = v[t <= start]
+    after = v[t >= start]
+    if len(before) == 0 or len(after) == 0:
+        raise MeasureError("the clock edges lie outside the record")
+    if after.max() - before.max() >= rise:
+        return None
+    return start
+
+
 def value_at(t, v, when):
     """Signal value at a time, by linear interpolation."""
     t, v = _arrays(t, v)

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Dickson stage count from the slow cold corner"""
 
+import argparse
 import math
 import os
 import re
@@ -12,6 +13,7 @@ MARGIN = 0.20
 VOUT_CHECK = 1.85
 CELLS = ("ring_osc", "test_mux", "level_shifter", "clock_driver", "dickson", "pg_detector")
 FIGURE = re.compile(r"^\s*([a-z_]+)\s*=\s*(\S+)\s*$")
+CHAIN_NODE = re.compile(r"^(ph1|ph2|n\d+)$")
 
 
 def parse_figures(text, keys):
@@ -68,22 +70,54 @@ def run_deck(folder, root, deck):
     return result.stdout
 
 
-def prepare(root, folder):
-    """Models, cells and the ring's 27 C trim code at ss, for the sizing decks."""
+def chain_wires(top_level):
+    """Wire estimates that spice/coldstart.spice still hangs on the phases and stage nodes."""
+    lines = []
+    for line in open(top_level):
+        fields = line.split()
+        if len(fields) == 4 and fields[0].lower().startswith("cw_") and CHAIN_NODE.match(fields[1]):
+            lines.append("%s %s 0 %s" % (fields[0], fields[1], fields[3]))
+    return lines
+
+
+def stage_units(netlist):
+    """The MIM units of stage 1, renamed onto the reference nodes top and ref."""
+    units = []
+    for line in open(netlist):
+        fields = line.split()
+        if len(fields) > 3 and fields[3].endswith("cap_mim_m3_1") and fields[1:3] == ["n1", "ph1"]:
+            units.append(" ".join(["%sref" % fields[0], "top", "ref"] + fields[3:]))
+    if not units:
+        raise ValueError("no cap_mim_m3_1 unit between n1 and ph1 in %s" % netlist)
+    return units
+
+
+def prepare(root, folder, corner_name, chain):
+    """Models, cells and the ring's 27 C trim code at the corner, for the sizing decks."""
     sys.path.insert(0, os.path.join(root, "scripts"))
-    from bench import Corner, osc_deck, osc_search, set_code, strap_lines
+    from bench import Corner, osc_deck, osc_search, strap_lines
     from ngspice import Session
 
     os.makedirs(folder, exist_ok=True)
     header = os.path.join(folder, "corner.spice")
     netlist = os.path.join(folder, "cells.spice")
-    with open(os.path.join(root, "build", "corners", "ss.spice")) as models:
+    with open(os.path.join(root, "build", "corners", corner_name + ".spice")) as models:
         with open(header, "w") as out:
             out.write(models.read() + ".temp 0\n")
     with open(netlist, "w") as out:
         for cell in CELLS:
-            with open(os.path.join(root, "build", "spice", cell + ".spice")) as part:
+            source = chain if cell == "dickson" else os.path.join(root, "build", "spice", cell + ".spice")
+            with open(source) as part:
                 out.write(part.read() + "\n")
+
+    # Stage wires still estimated, and one stage's own capacitor units
+    wires = chain_wires(os.path.join(root, "spice", "coldstart.spice"))
+    with open(os.path.join(folder, "wires.spice"), "w") as out:
+        out.write("* estimates from spice/coldstart.spice\n" + "".join(w + "\n" for w in wires))
+    with open(os.path.join(folder, "ref.spice"), "w") as out:
+        out.write("* stage 1 units from the schematic\n")
+        out.write("\n".join(stage_units(os.path.join(root, "build", "spice", "dickson.spice"))) + "\n")
+    print("sizing: %s, chain from %s, %d wire estimates" % (corner_name, chain, len(wires)), flush=True)
 
     # Trim the ring at 27 C as production does
     corner = Corner.at(folder, header, netlist, "ss", 0.70, 0)
@@ -107,8 +141,13 @@ def prepare(root, folder):
 
 def main():
     root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-    folder = os.path.join(root, "build", "review", "sizing")
-    prepare(root, folder)
+    parser = argparse.ArgumentParser(description="Dickson sizing at a slow cold corner")
+    parser.add_argument("--corner", default="ss", help="model header under build/corners")
+    parser.add_argument("--chain", default=os.path.join(root, "build", "spice", "dickson.spice"),
+                        help="netlist of the dickson cell, schematic or extracted")
+    options = parser.parse_args()
+    folder = os.path.join(root, "build", "review", "sizing_" + options.corner)
+    prepare(root, folder, options.corner, os.path.abspath(options.chain))
 
     # measure the chain and the node capacitance
     cap = parse_figures(run_deck(folder, root, "benches/design/sizing_cs.sp"), ["c_pf", "cs_ff"])

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from measure import (MeasureError, average, bits, crossings, first_full_cycle, frequency,
-                     nearest_code, rises_above, settled_frequency, value_at)
+                     nearest_code, rises_above, settled_frequency, stall_start, value_at)
 
 
 def square(frequency_hz, duration, rise=1e-9, high=0.8, steps_per_period=400):
@@ -203,3 +203,46 @@ def test_settled_frequency_rejects_unequal_records():
     t, v = square(10e6, 3e-6)
     with pytest.raises(MeasureError):
         settled_frequency(t, v[:-1], 0.4, 8, 0.005)
+
+
+def climb_then_flat(duration=3.0):
+    """vout rising at 1 V/s until 1 s, then flat, with clock edges every 10 ms."""
+    t = np.linspace(0.0, duration, 3001)
+    return t, np.minimum(t, 1.0), np.arange(0.01, duration + 1e-9, 0.01)
+
+
+def test_stall_start_after_vout_stops():
+    t, v, edges = climb_then_flat()
+    assert stall_start(t, v, edges, 50, 1e-3) == pytest.approx(2.5)
+    assert stall_start(t, v, edges, 100, 1e-3) == pytest.approx(2.0)
+
+
+def test_stall_start_none_while_vout_rises():
+    t, v, edges = climb_then_flat()
+    assert stall_start(t, v, edges, 250, 1e-3) is None
+    assert stall_start(t, t, edges, 50, 1e-3) is None
+
+
+def test_stall_start_ignores_ripple_below_an_old_peak():
+    t, v, edges = climb_then_flat()
+    v = v - 0.5 * (t > 2.2)
+    assert stall_start(t, v, edges, 50, 1e-3) == pytest.approx(2.5)
+    v = v + 0.7 * (t > 2.8)
+    assert stall_start(t, v, edges, 50, 1e-3) is None
+
+
+def test_stall_start_needs_enough_cycles():
+    t, v, edges = climb_then_flat()
+    assert stall_start(t, v, edges[:40], 50, 1e-3) is None
+
+
+def test_stall_start_refuses_garbled_input():
+    t, v, edges = climb_then_flat()
+    with pytest.raises(MeasureError):
+        stall_start(t, v, edges[::-1], 50, 1e-3)
+    with pytest.raises(MeasureError):
+        stall_start(t, v[:-1], edges, 50, 1e-3)
+    with pytest.raises(MeasureError):
+        stall_start(t, v, edges + 10.0, 50, 1e-3)
+    with pytest.raises(MeasureError):
+        stall_start(t, v, edges, 0, 1e-3)

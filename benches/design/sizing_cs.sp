@@ -1,5 +1,5 @@
 Pump node capacitance at the slow cold corner
-* Run from the folder that scripts/sizing.py writes for sizing_ss.sp.
+* Run from the folder that scripts/sizing.py writes, with wires.spice and ref.spice.
 .include corner.spice
 .include cells.spice
 
@@ -56,33 +56,12 @@ Rb21 b21 n21 1g
 Vb22 b22 0 dc 2.215
 Rb22 b22 n22 1g
 
-* stage wire estimate, as in spice/coldstart.spice
-Cw_n1 n1 0 4f
-Cw_n2 n2 0 4f
-Cw_n3 n3 0 4f
-Cw_n4 n4 0 4f
-Cw_n5 n5 0 4f
-Cw_n6 n6 0 4f
-Cw_n7 n7 0 4f
-Cw_n8 n8 0 4f
-Cw_n9 n9 0 4f
-Cw_n10 n10 0 4f
-Cw_n11 n11 0 4f
-Cw_n12 n12 0 4f
-Cw_n13 n13 0 4f
-Cw_n14 n14 0 4f
-Cw_n15 n15 0 4f
-Cw_n16 n16 0 4f
-Cw_n17 n17 0 4f
-Cw_n18 n18 0 4f
-Cw_n19 n19 0 4f
-Cw_n20 n20 0 4f
-Cw_n21 n21 0 4f
-Cw_n22 n22 0 4f
+* wire estimates that the top level still carries
+.include wires.spice
 
-* one stage capacitor alone for C
+* one stage capacitor alone for C, the units of stage 1
 Vref ref 0 dc 0 ac 1
-Xcref top ref sky130_fd_pr__cap_mim_m3_1 W=41 L=41 MF=1
+.include ref.spice
 Vtop top 0 dc 0
 
 .control
