@@ -45,3 +45,22 @@ def test_parse_figures_missing():
 def test_parse_figures_garbled():
     with pytest.raises(ValueError):
         sizing.parse_figures("vt_v = \ncs_ff = 7x3\n", ["cs_ff"])
+
+
+CASES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases")
+
+
+def test_chain_wires_keeps_phase_and_stage_estimates():
+    wires = sizing.chain_wires(os.path.join(CASES, "chain_units.spice"))
+    assert wires == ["cw_ph1 ph1 0 362f", "cw_n1 n1 0 4f"]
+
+
+def test_stage_units_are_the_first_stage_units():
+    units = sizing.stage_units(os.path.join(CASES, "chain_units.spice"))
+    assert units == ["XC1aref top ref sky130_fd_pr__cap_mim_m3_1 W=29 L=29 MF=1 m=1",
+                     "XC1bref top ref sky130_fd_pr__cap_mim_m3_1 W=29 L=29 MF=1 m=1"]
+
+
+def test_stage_units_missing_is_an_error():
+    with pytest.raises(ValueError):
+        sizing.stage_units(os.path.join(CASES, "pump_ports.spice"))
