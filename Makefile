@@ -8,15 +8,17 @@ BUILD := build
 NETLISTS := $(patsubst %,$(BUILD)/spice/%.spice,$(CELLS))
 CORNERS := $(patsubst %,$(BUILD)/corners/%.spice,tt ss ff)
 
-.PHONY: all netlists corners clean
+.PHONY: all netlists corners layout lvs clean
 
-all: netlists corners
+all: netlists corners layout lvs
 
 netlists: $(NETLISTS)
 
 corners: $(CORNERS)
 
 # Type out the generated sheets again when their script changes
+.PRECIOUS: xschem/%.sch
+
 xschem/%.sch: xschem/generate/%.py xschem/generate/sheet.py
 	python3 $< $@
 
@@ -29,6 +31,26 @@ $(BUILD)/spice/%.spice: xschem/%.sch $(BUILD)/xschemrc
 	@mkdir -p $(BUILD)/spice
 	xschem -n -s -q -x --rcfile $(BUILD)/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory' -o $(BUILD)/spice $<
 	@grep -q '^\.subckt $*' $@ || { echo "netlist of $* has no .subckt"; rm -f $@; exit 1; }
+
+# Draw the Dickson chain with the kit's device generators
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: $(BUILD)/layout/dickson.gds
+
+$(BUILD)/layout/dickson.gds: layout/dickson.tcl
+	@mkdir -p $(BUILD)/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/dickson.tcl > $(BUILD)/layout/dickson.log 2>&1 </dev/null || { tail -20 $(BUILD)/layout/dickson.log; exit 1; }
+	@grep '^dickson:' $(BUILD)/layout/dickson.log
+	@test -s $@ || { echo "magic wrote no $@"; exit 1; }
+
+# Netlist the chain for LVS, without the deep n-well diodes that Magic does not extract
+lvs: $(BUILD)/lvs/dickson.spice
+
+$(BUILD)/lvs/%.spice: xschem/%.sch $(BUILD)/xschemrc
+	@mkdir -p $(BUILD)/lvs
+	xschem -n -s -q -x --rcfile $(BUILD)/xschemrc --tcl 'set top_is_subckt 1; set lvs_ignore 1; set undo_type memory' -o $(BUILD)/lvs $<
+	@grep -q '^\.subckt $*' $@ || { echo "LVS netlist of $* has no .subckt"; rm -f $@; exit 1; }
+	@! grep -q 'diode_ps2dn' $@ || { echo "LVS netlist of $* still has deep n-well diodes"; rm -f $@; exit 1; }
 
 $(BUILD)/corners/%.spice: scripts/corner_header.sh
 	@mkdir -p $(BUILD)/corners

@@ -45,8 +45,8 @@ class Sheet:
         self.label(bottom, x, y + 30)
         self.text(reason, x + 40, y - 20)
 
-    def diode(self, name, x, y, anode, cathode, model, area, perim, reason):
-        self.lines.append("C {sky130_fd_pr/diode.sym} %d %d 0 0 {name=%s model=%s area=%g perim=%g spiceprefix=X}" % (x, y, name, model, area, perim))
+    def diode(self, name, x, y, anode, cathode, model, area, perim, reason, extra=""):
+        self.lines.append("C {sky130_fd_pr/diode.sym} %d %d 0 0 {name=%s model=%s area=%g perim=%g spiceprefix=X%s}" % (x, y, name, model, area, perim, " " + extra if extra else ""))
         self.label(anode, x, y + 30)
         self.label(cathode, x, y - 30)
         self.text(reason, x + 40, y - 20)

@@ -1,0 +1,42 @@
+Dickson pump current into 1.85 V
+.include build/spice/clock_driver.spice
+.param vhold=1.85 fclk=6e6
+
+* input behind the source resistance
+Vteg teg 0 dc {vdd}
+Rteg teg vin 10
+
+* vin-level clock with 2 ns edges through 200 ohm
+Vclk clksrc 0 pulse(0 {vdd} 0 2n 2n {0.5/fclk-2n} {1/fclk})
+Rclk clksrc clk 200
+
+* phases from the clock driver, pumping
+Vpg pg 0 dc 0
+Xdrv vin 0 clk pg ph1 ph2 clock_driver
+Xpump vin ph1 ph2 vout 0 n1 n2 n3 n4 n5 n6 n7 n8 n9 n10 n11 n12 n13 n14 n15 n16 n17 n18 n19 n20 n21 n22 dickson
+
+* output held at the top of the regulation window
+Vhold vout 0 dc {vhold}
+
+* start the stage nodes on a staircase near their settled levels
+.ic v(n1)=0.435 v(n2)=0.520 v(n3)=0.605 v(n4)=0.689 v(n5)=0.774 v(n6)=0.859 v(n7)=0.944 v(n8)=1.028 v(n9)=1.113 v(n10)=1.198 v(n11)=1.283 v(n12)=1.367 v(n13)=1.452 v(n14)=1.537 v(n15)=1.622 v(n16)=1.706 v(n17)=1.791 v(n18)=1.876 v(n19)=1.961 v(n20)=2.045 v(n21)=2.130 v(n22)=2.215
+
+.control
+set num_threads=1
+save i(Vhold) v(n11)
+echo "pump: 6 MHz clock, output held at 1.85 V, 40 us"
+tran 2n 40u 0 2n uic
+
+* average over windows of 24 clock cycles (4 us), the last one judged
+meas tran iout_w1 avg i(Vhold) from=24u to=28u
+meas tran iout_w2 avg i(Vhold) from=28u to=32u
+meas tran iout_w3 avg i(Vhold) from=32u to=36u
+meas tran iout_w4 avg i(Vhold) from=36u to=40u
+let settle = (iout_w4 - iout_w3)/iout_w4
+let iout_ua = iout_w4*1e6
+let settle_pct = settle*100
+echo "pump: window averages (uA) $&iout_w1 $&iout_w2 $&iout_w3 $&iout_w4"
+echo "iout_settle_pct = $&settle_pct"
+echo "iout_ua = $&iout_ua"
+.endc
+.end
