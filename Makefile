@@ -43,6 +43,16 @@ $(BUILD)/layout/dickson.gds: layout/dickson.tcl
 	@grep '^dickson:' $(BUILD)/layout/dickson.log
 	@test -s $@ || { echo "magic wrote no $@"; exit 1; }
 
+# Picture of the drawn chain for the documents
+PYTHON_EXE ?= python3
+LYP := $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
+.PHONY: picture
+
+picture: doc/dickson_layout.png
+
+doc/dickson_layout.png: $(BUILD)/layout/dickson.gds
+	$(PYTHON_EXE) -c "import klayout.lay as lay; view = lay.LayoutView(); view.load_layout('$<', True); view.load_layer_props('$(LYP)'); view.max_hier(); view.zoom_fit(); view.save_image('$@', 1400, 220)"
+
 # Netlist the chain for LVS, without the deep n-well diodes that Magic does not extract
 lvs: $(BUILD)/lvs/dickson.spice
 

@@ -21,34 +21,10 @@ xdetect vout vss pgtrim3 pgtrim2 pgtrim1 pgtrim0 pg pg_detector
 * 40.57, metal2 17.5 and 37.76, metal3 12.37 and 40.99. Each stays until its
 * block is drawn and extracted.
 
-* Phases: eleven MIM bottom plates of 41.3 x 41.3 um on metal3 (27.9 fF each)
-* and a 500 um by 2 um metal2 bus (55.4 fF)
-cw_ph1 ph1 vss 362f
-cw_ph2 ph2 vss 362f
-
-* Stage nodes: 40 um by 0.5 um of metal1 between diode, capacitor and next diode
-cw_n1 n1 vss 4f
-cw_n2 n2 vss 4f
-cw_n3 n3 vss 4f
-cw_n4 n4 vss 4f
-cw_n5 n5 vss 4f
-cw_n6 n6 vss 4f
-cw_n7 n7 vss 4f
-cw_n8 n8 vss 4f
-cw_n9 n9 vss 4f
-cw_n10 n10 vss 4f
-cw_n11 n11 vss 4f
-cw_n12 n12 vss 4f
-cw_n13 n13 vss 4f
-cw_n14 n14 vss 4f
-cw_n15 n15 vss 4f
-cw_n16 n16 vss 4f
-cw_n17 n17 vss 4f
-cw_n18 n18 vss 4f
-cw_n19 n19 vss 4f
-cw_n20 n20 vss 4f
-cw_n21 n21 vss 4f
-cw_n22 n22 vss 4f
+* Phases: the route from the driver to the chain, 500 um by 2 um of metal2.
+* The chain's own plates, buses and stage nodes come from its extraction.
+cw_ph1 ph1 vss 55f
+cw_ph2 ph2 vss 55f
 
 * Supplies: 1000 um by 3 um of metal2 for vin, 100 um by 2 um for vout
 cw_vin vin vss 128f
