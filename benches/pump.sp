@@ -23,15 +23,15 @@ Vhold vout 0 dc {vhold}
 
 .control
 set num_threads=1
-save i(Vhold) v(n11)
-echo "pump: 6 MHz clock, output held at 1.85 V, 40 us"
-tran 2n 40u 0 2n uic
+save i(Vhold)
+echo "pump: 6 MHz clock, output held at 1.85 V, 80 us"
+tran 2n 80u 0 2n uic
 
 * average over windows of 24 clock cycles (4 us), the last one judged
-meas tran iout_w1 avg i(Vhold) from=24u to=28u
-meas tran iout_w2 avg i(Vhold) from=28u to=32u
-meas tran iout_w3 avg i(Vhold) from=32u to=36u
-meas tran iout_w4 avg i(Vhold) from=36u to=40u
+meas tran iout_w1 avg i(Vhold) from=64u to=68u
+meas tran iout_w2 avg i(Vhold) from=68u to=72u
+meas tran iout_w3 avg i(Vhold) from=72u to=76u
+meas tran iout_w4 avg i(Vhold) from=76u to=80u
 let settle = (iout_w4 - iout_w3)/iout_w4
 let iout_ua = iout_w4*1e6
 let settle_pct = settle*100
