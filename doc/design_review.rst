@@ -180,3 +180,56 @@ Second reading
        period at ss 0 C 0.70 V. At 20 MHz the duty of clk_out is 54 % at
        1.98 V and 51 % at 1.62 V (doc/notes/level_shifter-duty.md). The
        counter bench, which must add the 1.98 V case, is not built yet.
+
+Review of the first circuit
+---------------------------
+
+Only the findings on the Dickson chain are kept here so far.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 22 8 20 20
+
+   * - #
+     - finding
+     - failing case
+     - severity
+     - fix
+     - run and result
+   * - 9
+     - A deep n-well on the wrong net passes DRC, LVS and pump_current.
+     - Stage k's n-well ring on n(k-2) while its p-well stays on n(k-1).
+     - high
+     - The ring tap and the p-well tap lie under one metal1 strap, drawn
+       by ``well_strap`` with one net argument, so a wrong net moves the
+       body too.
+     - Fault isolation_strap_vout of ``signoff/dickson.toml`` is caught
+       by lvs (body of one nfet_01v8_lvt on vout instead of n22).
+   * - 10
+     - The circuit faults patch a schematic that the whole-circuit
+       benches no longer simulate.
+     - well_tie_cathode_power after the hand-over.
+     - high
+     - tests/faults/well_tie_cathode.patch moves every strap of
+       layout/dickson.tcl too, and its build redraws the chain.
+     - input_power 97.0 uW against 28.5 uW at tt, 0.80 V, 1 uA, extracted
+       chain, regulation bench on a patched copy.
+   * - 11
+     - MIMs of opposite phases were planned 0.84 um apart.
+     - All 21 stage gaps in both DRC decks.
+     - medium
+     - 3.2 um between stages, phase buses 1.6 um from the nearest MIM.
+     - drc of ``signoff/dickson.toml`` passes.
+   * - 12
+     - One 41 x 41 um schematic capacitor can't match the drawn units.
+     - Every stage in LVS.
+     - medium
+     - The schematic types two 29 x 29 um units a stage, as drawn.
+     - lvs of ``signoff/dickson.toml`` passes.
+   * - 13
+     - The margin of 22 stages assumed high capacitors at ss.
+     - ss 0 C 0.70 V with low capacitors, 3.0 pF a stage.
+     - medium
+     - The project corner ss_caplow runs pump_current.
+     - 3.59 uA at ss_caplow on the extracted chain (117 % margin), see
+       doc/notes/dickson-layout.md.
