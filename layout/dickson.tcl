@@ -3,7 +3,7 @@
 set stages 22
 set pitch 32.2
 set island_y 8.6
-set cap_y [expr {$island_y + 43.3}]
+set cap_y [expr {$island_y + 35.3}]
 set island_dx -8.0
 set out build/layout
 
