@@ -212,7 +212,7 @@ Only the findings on the Dickson chain are kept here so far.
      - high
      - tests/faults/well_tie_cathode.patch moves every strap of
        layout/dickson.tcl too, and its build redraws the chain.
-     - input_power 97.0 uW against 28.5 uW at tt, 0.80 V, 1 uA, extracted
+     - input_power 96.8 uW against 28.5 uW at tt, 0.80 V, 1 uA, extracted
        chain, regulation bench on a patched copy.
    * - 11
      - MIMs of opposite phases were planned 0.84 um apart.
@@ -231,5 +231,5 @@ Only the findings on the Dickson chain are kept here so far.
      - ss 0 C 0.70 V with low capacitors, 3.0 pF a stage.
      - medium
      - The project corner ss_caplow runs pump_current.
-     - 3.59 uA at ss_caplow on the extracted chain (117 % margin), see
+     - 3.57 uA at ss_caplow on the extracted chain (117 % margin), see
        doc/notes/dickson-layout.md.

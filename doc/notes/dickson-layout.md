@@ -2,7 +2,7 @@
 
 ![The drawn chain, vin on the left, ph1 bus at the top](../dickson_layout.png)
 
-The chain is drawn by layout/dickson.tcl, which Magic runs in batch from `make layout` and which writes build/layout/dickson.gds. The script places the kit's device generators and draws its own straight wires. Each of the 23 diodes (22 stages and the output isolation device) is a nfet_01v8_lvt of W = 10 um, L = 0.5 um in its own deep n-well island. Its two 29 x 29 um cap_mim_m3_1 units stand above it, and the same drawing is stepped along the row at a pitch of 32.2 um. `make lvs` writes the netlist that LVS compares, which leaves out the deep n-well diodes, and `make picture` draws the picture above from the GDS.
+The chain is drawn by layout/dickson.tcl, which Magic runs in batch from `make layout` and which writes build/layout/dickson.gds. The script places the kit's device generators and draws its own straight wires. Each of the 23 diodes (22 stages and the output isolation device) is an nfet_01v8_lvt of W = 10 um, L = 0.5 um in its own deep n-well island. Its two 29 x 29 um cap_mim_m3_1 units stand above it, and the same drawing is stepped along the row at a pitch of 32.2 um. `make lvs` writes the netlist that LVS compares, which leaves out the deep n-well diodes, and `make picture` draws the picture above from the GDS.
 
 | item | drawn |
 |---|---|
@@ -10,8 +10,10 @@ The chain is drawn by layout/dickson.tcl, which Magic runs in batch from `make l
 | well strap | one metal1 frame over the ring tap and the p-well tap, joined to the gate-drain node at one point by `well_strap` |
 | stage capacitor | two MIM units, metal3 bottom plate on the phase, metal4 top plate down to the stage node on metal2 |
 | MIM spacing | 1.6 um between the units of a stage, 3.2 um between stages (opposite phases) |
-| phase buses | ph1 above and ph2 below the capacitor row, both metal3, 3 um wide and 722 um long, 1.6 um from the nearest MIM |
-| size | 721.9 x 85.7 um, 61,888 um2, of which the MIM units are 37,004 um2 (60 %) |
+| phase buses | both metal3, 3 um wide and 722 um long, 1.6 um from the nearest MIM; ph1 above the capacitor row, ph2 below it over the diode islands |
+| size | 721.9 x 77.7 um, 56,113 um2, of which the MIM units are 37,004 um2 (66 %) |
+
+The pitch is close to the least that the rules allow, because the generator's metal3 bottom plate and its metal4 contact column reach beyond the MIM, and a MIM must keep 1.34 um from the next stage's plate. Running ph2 over the islands saved 8 um of height (61,888 um2 before).
 
 Because the well strap takes the net as its only argument, a strap on the wrong node moves the p-well with it, and LVS reports the device's body on that node.
 
@@ -33,15 +35,16 @@ The figures below come from `signoff extract signoff/dickson.toml dickson` (buil
 
 | node | to vss | to neighbouring nodes | to the other phase | total Cs from wiring | to its own phase |
 |---|---|---|---|---|---|
-| n1 | 21.7 fF | 8.9 fF | 1.3 fF | 31.8 fF | 149.4 fF |
-| odd nodes n3 to n21 | 19.9 fF | 8.9 fF | 3.6 fF | 32.4 fF | 149.4 fF |
-| even nodes n2 to n22 | 19.9 fF | 8.9 fF | 2.6 fF | 31.4 fF | 150.5 fF |
+| n1 | 20.9 fF | 9.0 fF | 5.0 fF | 34.8 fF | 149.4 fF |
+| odd nodes n3 to n21 | 19.2 fF | 9.0 fF | 7.3 fF | 35.4 fF | 149.4 fF |
+| even nodes n2 to n20 | 19.2 fF | 9.0 fF | 3.7 fF | 31.8 fF | 153.2 fF |
+| n22 | 19.2 fF | 8.9 fF | 2.6 fF | 30.6 fF | 151.5 fF |
 
 The capacitance to vss contains the deep n-well junction, which Magic extracts as capacitance at 0.12 fF/um2 instead of as a diode. The 150 fF from each stage node to its own phase lies between the top and bottom plate metals of the stage capacitor, so it adds to C rather than to Cs.
 
-The stage node capacitance Cs, measured as in benches/design/sizing_cs.sp from the phase-to-node gain of n11 at ss 0 C, is 79.3 fF on the extracted chain against the 77.4 fF that the sizing bench found on the schematic with a 41 x 41 um capacitor and the 4 fF wire estimate. The schematic with its two 29 x 29 um units and no wire estimate gives 70.2 fF. These runs used a copy of that deck in build/scratch with the reference capacitor changed to the two drawn units and the wire estimates removed, at ss with high and with low capacitors, which give the same Cs. On the extracted chain the 150 fF plate edge is counted into C, so C is 3.96 pF with high capacitors and 3.15 pF with low ones.
+The stage node capacitance Cs was measured as in benches/design/sizing_cs.sp, from the phase-to-node gain at ss 0 C, on a copy of that deck in build/scratch with the reference capacitor changed to the two drawn units and the wire estimates removed. On the extracted chain, with the plate edge counted into C, Cs is 86.2 fF at n11 and 78.7 fF at n12. The sizing bench found 77.4 fF on the schematic with a 41 x 41 um capacitor and the 4 fF wire estimate, and the schematic with its two 29 x 29 um units and no estimate gives 70.2 fF at n11 and 69.8 fF at n12. The odd nodes carry more because the ph2 bus passes over their diodes, and a coupling to the opposite phase counts twice in the gain. High and low capacitors give the same Cs. C is 3.96 pF with high capacitors and 3.15 pF with low ones.
 
-Each phase sees 341 fF (ph1) or 339 fF (ph2) to vss and 86 fF to the other phase, besides its eleven stage capacitors. The estimate that this replaces at the top level was 362 fF a phase. spice/coldstart.spice now keeps only the 55 fF of the route from the clock driver to the chain.
+Each phase sees 338 fF (ph1) or 326 fF (ph2) to vss and 86 fF to the other phase, besides its eleven stage capacitors. The estimate that this replaces at the top level was 362 fF a phase. spice/coldstart.spice now keeps only the 55 fF of the route from the clock driver to the chain.
 
 ## Pump current
 
@@ -49,15 +52,22 @@ pump_current is judged by benches/pump.sp, in which the clock driver's schematic
 
 | corner | pump_current | margin over 1.65 uA |
 |---|---|---|
-| tt, 27 C | 5.19 uA | 215 % |
-| ss, 0 C, high R and C | 4.04 uA | 145 % |
-| ff, 70 C, low R and C | 5.71 uA | 246 % |
-| ss_caplow, 0 C, low R and C | 3.59 uA | 117 % |
+| tt, 27 C | 5.18 uA | 214 % |
+| ss, 0 C, high R and C | 4.02 uA | 144 % |
+| ff, 70 C, low R and C | 5.70 uA | 245 % |
+| ss_caplow, 0 C, low R and C | 3.57 uA | 117 % |
 
-All figures are from the extracted layout at 0.70 V, from `signoff run signoff/dickson.toml`, which ended with SIGNOFF PASS. The last two windows differ by at most 0.05 % at every corner. A first version of the deck judged the window at 36 to 40 us, which read 0.3 to 0.4 % higher, and a scratch copy of it run to 100 us read 3.57 uA at ss_caplow, 0.5 % below the figure in the table.
+All figures are from the extracted layout at 0.70 V, from `signoff run signoff/dickson.toml`, which ended with SIGNOFF PASS. The last two windows differ by at most 0.05 % at every corner. A first version of the deck judged the window at 36 to 40 us, which read 0.3 to 0.4 % higher on an earlier drawing of the chain. On that drawing a scratch run continued to 100 us read 3.57 uA at ss_caplow, 0.5 % below the 40 us deck's figure.
 
 At ss_caplow the output equation of the design review gives only about 1.47 uA at 6 MHz, because it takes the drop at the peak current for the whole conduction (doc/notes/dickson-sizing.md). The simulated chain delivers more than twice the requirement, so the chain keeps its 22 stages of two units.
 
 ## In the whole circuit
 
-siccoldstart.toml gives the chain its layout key, so startup, regulation and the other whole-circuit benches simulate the extraction. With it, `signoff sim signoff/siccoldstart.toml startup --corner tt --at vdd=0.70` gives t_pg_us = 10.83 and vout_at_pg_v = 1.720 (11.0 us on the schematic before). In regulation at tt, 0.80 V and 1 uA (`signoff sim signoff/siccoldstart.toml regulation --corner tt --at vdd=0.8 --at iload=1e-6`) the input power is 28.5 uW, vout_min_v 1.574 and vout_max_v 1.742.
+siccoldstart.toml gives the chain its layout key, so startup, regulation and the other whole-circuit benches simulate the extraction. The figures below are from `signoff sim` at tt with the extracted chain and the other blocks as schematics.
+
+| run | figures |
+|---|---|
+| `signoff sim signoff/siccoldstart.toml startup --corner tt --at vdd=0.70` | t_pg_us 10.86, vout_at_pg_v 1.714, vout_after_pg_min_v 1.577 |
+| `signoff sim signoff/siccoldstart.toml regulation --corner tt --at vdd=0.8 --at iload=1e-6` | pin_uw 28.5, vout_min_v 1.574, vout_max_v 1.742 |
+
+The cold start took 11.0 us on the schematic chain with its wire estimates.
