@@ -81,9 +81,9 @@ test: netlists corners
 
 # Design-review runs, outside CI
 REVIEW := $(BUILD)/review
-.PHONY: review welltie testmode sizing
+.PHONY: review welltie testmode sizing sizing-extracted
 
-review: welltie testmode sizing
+review: welltie testmode sizing sizing-extracted
 
 # Run one review deck in its own folder: $(1) deck, $(2) folder, $(3) corner, $(4) extra lines
 define review_deck
@@ -106,3 +106,11 @@ testmode: $(BUILD)/spice/test_mux.spice $(BUILD)/spice/level_shifter.spice corne
 
 sizing: netlists corners
 	python3 scripts/sizing.py
+
+# Size again on the drawn chain, also with the capacitors at their low corner
+sizing-extracted: netlists corners $(BUILD)/corners/ss_caplow.spice $(BUILD)/extracted/dickson.spice
+	python3 scripts/sizing.py --extracted
+	python3 scripts/sizing.py --extracted --corner ss_caplow
+
+$(BUILD)/extracted/dickson.spice: $(BUILD)/layout/dickson.gds $(BUILD)/lvs/dickson.spice
+	signoff extract signoff/dickson.toml dickson

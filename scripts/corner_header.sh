@@ -1,17 +1,19 @@
 #!/bin/sh
 # Corner model header for design benches
-# usage: corner_header.sh tt|ss|ff > header.spice
+# usage: corner_header.sh tt|ss|ff|ss_caplow > header.spice
 set -e
-corner=$1
+name=$1
+corner=$name
 lib=$PDK_ROOT/sky130A/libs.tech/combined
-case $corner in
+case $name in
   tt) rc=nom; rcfile=res_typical__cap_typical ;;
   ss) rc=high; rcfile=res_high__cap_high ;;
   ff) rc=low; rcfile=res_low__cap_low ;;
-  *) echo "corner_header.sh: unknown corner '$corner'" >&2; exit 2 ;;
+  ss_caplow) corner=ss; rc=low; rcfile=res_low__cap_low ;;
+  *) echo "corner_header.sh: unknown corner '$name'" >&2; exit 2 ;;
 esac
 cat <<HDR
-* $corner models, continuous library
+* $name models, continuous library
 .param MC_MM_SWITCH=0
 .param MC_PR_SWITCH=0
 .param corner_factor=1

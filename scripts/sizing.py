@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Dickson stage count from the slow cold corner"""
 
+import argparse
 import math
 import os
 import re
@@ -12,6 +13,13 @@ MARGIN = 0.20
 VOUT_CHECK = 1.85
 CELLS = ("ring_osc", "test_mux", "level_shifter", "clock_driver", "dickson", "pg_detector")
 FIGURE = re.compile(r"^\s*([a-z_]+)\s*=\s*(\S+)\s*$")
+STAGES = 22
+
+# Wire loads that the chain's netlist lacks: estimates for the schematic,
+# only the route from the driver for the extracted chain
+ROUTE_FF = 55
+PHASE_ESTIMATE_FF = 362
+NODE_ESTIMATE_FF = 4
 
 
 def parse_figures(text, keys):
@@ -68,8 +76,17 @@ def run_deck(folder, root, deck):
     return result.stdout
 
 
-def prepare(root, folder):
-    """Models, cells and the ring's 27 C trim code at ss, for the sizing decks."""
+def wire_lines(extracted, stages=STAGES):
+    """Capacitors for wires.spice, in the deck's node names."""
+    if extracted:
+        return ["Cw_ph1 ph1 0 %df" % ROUTE_FF, "Cw_ph2 ph2 0 %df" % ROUTE_FF]
+    lines = ["Cw_ph1 ph1 0 %df" % PHASE_ESTIMATE_FF, "Cw_ph2 ph2 0 %df" % PHASE_ESTIMATE_FF]
+    lines += ["Cw_n%d n%d 0 %df" % (k, k, NODE_ESTIMATE_FF) for k in range(1, stages + 1)]
+    return lines
+
+
+def prepare(root, folder, corner_name="ss", extracted=False):
+    """Models, cells, wire loads and the ring's 27 C trim code, for the sizing decks."""
     sys.path.insert(0, os.path.join(root, "scripts"))
     from bench import Corner, osc_deck, osc_search, set_code, strap_lines
     from ngspice import Session
@@ -77,13 +94,20 @@ def prepare(root, folder):
     os.makedirs(folder, exist_ok=True)
     header = os.path.join(folder, "corner.spice")
     netlist = os.path.join(folder, "cells.spice")
-    with open(os.path.join(root, "build", "corners", "ss.spice")) as models:
+    with open(os.path.join(root, "build", "corners", corner_name + ".spice")) as models:
         with open(header, "w") as out:
             out.write(models.read() + ".temp 0\n")
     with open(netlist, "w") as out:
         for cell in CELLS:
-            with open(os.path.join(root, "build", "spice", cell + ".spice")) as part:
+            if cell == "dickson" and extracted:
+                path = os.path.join(root, "build", "extracted", "dickson.spice")
+            else:
+                path = os.path.join(root, "build", "spice", cell + ".spice")
+            with open(path) as part:
                 out.write(part.read() + "\n")
+    with open(os.path.join(folder, "wires.spice"), "w") as out:
+        out.write("* wire loads outside the chain's netlist\n" + "\n".join(wire_lines(extracted)) + "\n")
+    print("sizing: %s chain at %s" % ("extracted" if extracted else "schematic", corner_name), flush=True)
 
     # Trim the ring at 27 C as production does
     corner = Corner.at(folder, header, netlist, "ss", 0.70, 0)
@@ -106,9 +130,17 @@ def prepare(root, folder):
 
 
 def main():
+    parser = argparse.ArgumentParser(description="Dickson stage count from the slow cold corner")
+    parser.add_argument("--corner", choices=["ss", "ss_caplow"], default="ss")
+    parser.add_argument("--extracted", action="store_true",
+                        help="simulate build/extracted/dickson.spice in place of the schematic")
+    args = parser.parse_args()
     root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-    folder = os.path.join(root, "build", "review", "sizing")
-    prepare(root, folder)
+    name = "sizing"
+    if args.extracted or args.corner != "ss":
+        name += "_%s_%s" % ("extracted" if args.extracted else "schematic", args.corner)
+    folder = os.path.join(root, "build", "review", name)
+    prepare(root, folder, args.corner, args.extracted)
 
     # measure the chain and the node capacitance
     cap = parse_figures(run_deck(folder, root, "benches/design/sizing_cs.sp"), ["c_pf", "cs_ff"])
@@ -118,11 +150,11 @@ def main():
     c = cap["c_pf"] * 1e-12
     cs = cap["cs_ff"] * 1e-15
     target = REQUIRED_UA * 1e-6 * (1 + MARGIN)
-    args = dict(vphi=chain["vphi_v"], c=c, cs=cs, vt=chain["vt_v"], f=chain["f_hz"])
+    measured = dict(vphi=chain["vphi_v"], c=c, cs=cs, vt=chain["vt_v"], f=chain["f_hz"])
 
     # size from the output equation
-    n = stages_needed(chain["vin_v"], VOUT_CHECK, target, **args)
-    formula_ua = output_current(chain["vin_v"], VOUT_CHECK, n, **args) * 1e6
+    n = stages_needed(chain["vin_v"], VOUT_CHECK, target, **measured)
+    formula_ua = output_current(chain["vin_v"], VOUT_CHECK, n, **measured) * 1e6
 
     print("vt_v = %.4f" % chain["vt_v"])
     print("cs_ff = %.1f" % cap["cs_ff"])
@@ -137,7 +169,7 @@ def main():
     print("formula_margin = %.3f" % (formula_ua / REQUIRED_UA - 1))
     from bench import pump_stages
     built = pump_stages(os.path.join(folder, "cells.spice"))
-    built_ua = output_current(chain["vin_v"], VOUT_CHECK, built, **args) * 1e6
+    built_ua = output_current(chain["vin_v"], VOUT_CHECK, built, **measured) * 1e6
     print("built_stages_n = %d" % built)
     print("built_formula_iout_ua = %.3f" % built_ua)
     print("built_formula_margin = %.3f" % (built_ua / REQUIRED_UA - 1))

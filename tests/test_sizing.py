@@ -45,3 +45,14 @@ def test_parse_figures_missing():
 def test_parse_figures_garbled():
     with pytest.raises(ValueError):
         sizing.parse_figures("vt_v = \ncs_ff = 7x3\n", ["cs_ff"])
+
+
+def test_wire_lines_extracted_keeps_only_the_route():
+    lines = sizing.wire_lines(True)
+    assert lines == ["Cw_ph1 ph1 0 55f", "Cw_ph2 ph2 0 55f"]
+
+
+def test_wire_lines_schematic_estimates_every_node():
+    lines = sizing.wire_lines(False, stages=3)
+    assert lines[:2] == ["Cw_ph1 ph1 0 362f", "Cw_ph2 ph2 0 362f"]
+    assert lines[2:] == ["Cw_n1 n1 0 4f", "Cw_n2 n2 0 4f", "Cw_n3 n3 0 4f"]

@@ -56,33 +56,13 @@ Rb21 b21 n21 1g
 Vb22 b22 0 dc 2.215
 Rb22 b22 n22 1g
 
-* stage wire estimate, as in spice/coldstart.spice
-Cw_n1 n1 0 4f
-Cw_n2 n2 0 4f
-Cw_n3 n3 0 4f
-Cw_n4 n4 0 4f
-Cw_n5 n5 0 4f
-Cw_n6 n6 0 4f
-Cw_n7 n7 0 4f
-Cw_n8 n8 0 4f
-Cw_n9 n9 0 4f
-Cw_n10 n10 0 4f
-Cw_n11 n11 0 4f
-Cw_n12 n12 0 4f
-Cw_n13 n13 0 4f
-Cw_n14 n14 0 4f
-Cw_n15 n15 0 4f
-Cw_n16 n16 0 4f
-Cw_n17 n17 0 4f
-Cw_n18 n18 0 4f
-Cw_n19 n19 0 4f
-Cw_n20 n20 0 4f
-Cw_n21 n21 0 4f
-Cw_n22 n22 0 4f
+* wire loads that the chain's netlist lacks
+.include wires.spice
 
-* one stage capacitor alone for C
+* one stage capacitor alone for C, as its two drawn units
 Vref ref 0 dc 0 ac 1
-Xcref top ref sky130_fd_pr__cap_mim_m3_1 W=41 L=41 MF=1
+Xcref1 top ref sky130_fd_pr__cap_mim_m3_1 W=29 L=29 MF=1
+Xcref2 top ref sky130_fd_pr__cap_mim_m3_1 W=29 L=29 MF=1
 Vtop top 0 dc 0
 
 .control

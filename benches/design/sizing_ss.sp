@@ -1,7 +1,7 @@
 Pump sizing run at the slow cold corner
 * Run from a folder that holds corner.spice (ss models, .temp 0), cells.spice
-* (the six leaf cells) and code.spice (the ftrim straps of the 27 C trim);
-* scripts/sizing.py writes them.
+* (the six leaf cells), wires.spice (wire loads) and code.spice (the ftrim
+* straps of the 27 C trim); scripts/sizing.py writes them.
 .include corner.spice
 .include cells.spice
 .param vteg=0.70 vhold=1.85
@@ -22,31 +22,8 @@ Vpg pg 0 dc 0
 Xdrv vin 0 clk pg ph1 ph2 clock_driver
 Xpump vin ph1 ph2 vout 0 n1 n2 n3 n4 n5 n6 n7 n8 n9 n10 n11 n12 n13 n14 n15 n16 n17 n18 n19 n20 n21 n22 dickson
 
-* phase and stage wire estimates, as in spice/coldstart.spice
-Cw_ph1 ph1 0 362f
-Cw_ph2 ph2 0 362f
-Cw_n1 n1 0 4f
-Cw_n2 n2 0 4f
-Cw_n3 n3 0 4f
-Cw_n4 n4 0 4f
-Cw_n5 n5 0 4f
-Cw_n6 n6 0 4f
-Cw_n7 n7 0 4f
-Cw_n8 n8 0 4f
-Cw_n9 n9 0 4f
-Cw_n10 n10 0 4f
-Cw_n11 n11 0 4f
-Cw_n12 n12 0 4f
-Cw_n13 n13 0 4f
-Cw_n14 n14 0 4f
-Cw_n15 n15 0 4f
-Cw_n16 n16 0 4f
-Cw_n17 n17 0 4f
-Cw_n18 n18 0 4f
-Cw_n19 n19 0 4f
-Cw_n20 n20 0 4f
-Cw_n21 n21 0 4f
-Cw_n22 n22 0 4f
+* wire loads that the chain's netlist lacks
+.include wires.spice
 * output held at the check level through the storage
 Vhold hold 0 dc {vhold}
 Rhold hold vout 1k

@@ -59,7 +59,17 @@ pump_current is judged by benches/pump.sp, in which the clock driver's schematic
 
 All figures are from the extracted layout at 0.70 V, from `signoff run signoff/dickson.toml`, which ended with SIGNOFF PASS. The last two windows differ by at most 0.05 % at every corner. A first version of the deck judged the window at 36 to 40 us, which read 0.3 to 0.4 % higher on an earlier drawing of the chain. On that drawing a scratch run continued to 100 us read 3.57 uA at ss_caplow, 0.5 % below the 40 us deck's figure.
 
-At ss_caplow the output equation of the design review gives only about 1.47 uA at 6 MHz, because it takes the drop at the peak current for the whole conduction (doc/notes/dickson-sizing.md). The simulated chain delivers more than twice the requirement, so the chain keeps its 22 stages of two units.
+## Sizing bench on the drawn chain
+
+`make sizing` runs the sizing bench on the schematic, and `make sizing-extracted` runs it on the extracted chain at ss and at ss_caplow, both at 0 C and 0.70 V with the ring on its 27 C code. In both cases the bench's reference capacitor is now the two drawn units, and only the wire loads that the chain's netlist lacks are added (the schematic keeps its estimates, the extracted chain only the 55 fF route on each phase).
+
+| chain | corner | f | Vphi | Vt | C | Cs | equation, 22 stages | simulated at 1.85 V |
+|---|---|---|---|---|---|---|---|---|
+| schematic | ss | 6.97 MHz | 0.703 V | 0.529 V | 3.81 pF | 74.2 fF | 2.27 uA (37 %) | 4.13 uA |
+| extracted | ss | 6.97 MHz | 0.714 V | 0.523 V | 3.81 pF | 82.9 fF | 2.72 uA (65 %) | 4.17 uA |
+| extracted | ss_caplow | 6.85 MHz | 0.719 V | 0.524 V | 3.01 pF | 82.1 fF | 2.12 uA (28 %) | 3.79 uA |
+
+The bench takes C as the MIM units alone, so the extracted plate edge appears in its Cs as a slightly smaller value than the 86.2 fF above. The equation still gives the 22 stages a margin above 20 % at ss_caplow, and the simulated chain delivers more than twice the requirement at every corner, so the chain keeps its 22 stages of two units. The design review's 1.47 uA at ss_caplow was the equation at 6 MHz, and the equation takes the drop at the peak current for the whole conduction (doc/notes/dickson-sizing.md).
 
 ## In the whole circuit
 
