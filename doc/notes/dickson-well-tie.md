@@ -29,4 +29,4 @@ The whole-cycle reverse share printed by the same decks (`reverse_share_*`) is 2
 
 The cathode tie, planted as the fault in tests/faults/well_tie_cathode.patch, does not stop the 22-stage chain. The cold start at 0.70 V takes 33.1 us at tt and 86.4 us at ss instead of 11.0 us and 24.3 us, and the back-flow shows in the input power in regulation, 96 uW against 28 uW at tt with 0.80 V and 1 uA (startup and regulation benches, schematic, run on a patched copy). The chain's current margin outlasts the back-flow, so coldstart_typical cannot catch this fault, while input_power does.
 
-Once the whole-circuit benches simulate the extracted chain, the fault also redraws every well strap of layout/dickson.tcl onto the cathode, and its build redraws and extracts the chain. On a patched copy, `signoff sim signoff/siccoldstart.toml regulation --corner tt --at vdd=0.8 --at iload=1e-6` gives input_power 96.8 uW against 28.5 uW for the unpatched extracted chain, so input_power still catches it.
+Once the whole-circuit benches simulate the extracted chain, the fault also redraws every well strap of layout/dickson.tcl onto the cathode, and its build redraws and extracts the chain. On a patched copy, `signoff sim signoff/siccoldstart.toml regulation --corner tt --at vdd=0.8 --at iload=1e-6` gives input_power 96.8 uW against 28.5 uW for the unpatched extracted chain, so input_power still catches it. The cold start at 0.70 V under the same patch takes 32.5 us at tt against 10.9 us (startup bench, extracted chain), so coldstart_typical still misses this fault.
