@@ -8,15 +8,17 @@ BUILD := build
 NETLISTS := $(patsubst %,$(BUILD)/spice/%.spice,$(CELLS))
 CORNERS := $(patsubst %,$(BUILD)/corners/%.spice,tt ss ff ss_caplow)
 
-.PHONY: all netlists corners clean
+.PHONY: all netlists corners layout lvs clean
 
-all: netlists corners
+all: netlists corners layout lvs
 
 netlists: $(NETLISTS)
 
 corners: $(CORNERS)
 
 # Type out the generated sheets again when their script changes
+.PRECIOUS: xschem/%.sch
+
 xschem/%.sch: xschem/generate/%.py xschem/generate/sheet.py
 	python3 $< $@
 
@@ -29,6 +31,36 @@ $(BUILD)/spice/%.spice: xschem/%.sch $(BUILD)/xschemrc
 	@mkdir -p $(BUILD)/spice
 	xschem -n -s -q -x --rcfile $(BUILD)/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory' -o $(BUILD)/spice $<
 	@grep -q '^\.subckt $*' $@ || { echo "netlist of $* has no .subckt"; rm -f $@; exit 1; }
+
+# Draw the Dickson chain with the kit's device generators
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: $(BUILD)/layout/dickson.gds
+
+$(BUILD)/layout/dickson.gds: layout/dickson.tcl
+	@mkdir -p $(BUILD)/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/dickson.tcl > $(BUILD)/layout/dickson.log 2>&1 </dev/null || { tail -20 $(BUILD)/layout/dickson.log; exit 1; }
+	@grep '^dickson:' $(BUILD)/layout/dickson.log
+	@test -s $@ || { echo "magic wrote no $@"; exit 1; }
+
+# Picture of the drawn chain for the documents
+PYTHON_EXE ?= python3
+LYP := $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
+.PHONY: picture
+
+picture: doc/dickson_layout.png
+
+doc/dickson_layout.png: $(BUILD)/layout/dickson.gds
+	$(PYTHON_EXE) -c "import klayout.lay as lay; view = lay.LayoutView(); view.load_layout('$<', True); view.load_layer_props('$(LYP)'); view.max_hier(); view.zoom_fit(); view.save_image('$@', 1400, 220)"
+
+# Netlist the chain for LVS, without the deep n-well diodes that Magic does not extract
+lvs: $(BUILD)/lvs/dickson.spice
+
+$(BUILD)/lvs/%.spice: xschem/%.sch $(BUILD)/xschemrc
+	@mkdir -p $(BUILD)/lvs
+	xschem -n -s -q -x --rcfile $(BUILD)/xschemrc --tcl 'set top_is_subckt 1; set lvs_ignore 1; set undo_type memory' -o $(BUILD)/lvs $<
+	@grep -q '^\.subckt $*' $@ || { echo "LVS netlist of $* has no .subckt"; rm -f $@; exit 1; }
+	@! grep -q 'diode_ps2dn' $@ || { echo "LVS netlist of $* still has deep n-well diodes"; rm -f $@; exit 1; }
 
 $(BUILD)/corners/%.spice: scripts/corner_header.sh
 	@mkdir -p $(BUILD)/corners
@@ -72,5 +104,10 @@ testmode: $(BUILD)/spice/test_mux.spice $(BUILD)/spice/level_shifter.spice corne
 	$(call review_deck,testmode,testmode_ss_1v98,ss,'.temp 0' '.param vlevel=0.70 violevel=1.98' '.csparam vlevel={vlevel} violevel={violevel}')
 	$(call review_deck,testmode,testmode_ff_1v98,ff,'.temp 70' '.param vlevel=1.00 violevel=1.98' '.csparam vlevel={vlevel} violevel={violevel}')
 
-sizing: netlists corners
-	python3 scripts/sizing.py
+# Size on the drawn chain, also with the capacitors at their low corner
+sizing: netlists corners $(BUILD)/extracted/dickson.spice
+	python3 scripts/sizing.py --corner ss --chain $(BUILD)/extracted/dickson.spice
+	python3 scripts/sizing.py --corner ss_caplow --chain $(BUILD)/extracted/dickson.spice
+
+$(BUILD)/extracted/dickson.spice: $(BUILD)/layout/dickson.gds $(BUILD)/lvs/dickson.spice
+	signoff extract signoff/dickson.toml dickson
