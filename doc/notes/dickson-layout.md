@@ -61,11 +61,11 @@ All figures are from the extracted layout at 0.70 V, from `signoff run signoff/d
 
 ## Sizing bench on the drawn chain
 
-`make sizing` runs the sizing bench on the schematic, and `make sizing-extracted` runs it on the extracted chain at ss and at ss_caplow, both at 0 C and 0.70 V with the ring on its 27 C code. In both cases the bench's reference capacitor is now the two drawn units, and only the wire loads that the chain's netlist lacks are added (the schematic keeps its estimates, the extracted chain only the 55 fF route on each phase).
+`make sizing` extracts the chain and runs the sizing bench on the extraction at ss and at ss_caplow, both at 0 C and 0.70 V with the ring on its 27 C code. The bench's reference capacitor is the MIM units of stage 1 as the schematic types them, and the only wire loads added are those that spice/coldstart.spice still carries on the phases and stage nodes (the 55 fF route on each phase). `python3 scripts/sizing.py --corner ss --chain build/spice/dickson.spice` runs the same bench on the schematic chain.
 
 | chain | corner | f | Vphi | Vt | C | Cs | equation, 22 stages | simulated at 1.85 V |
 |---|---|---|---|---|---|---|---|---|
-| schematic | ss | 6.97 MHz | 0.703 V | 0.529 V | 3.81 pF | 74.2 fF | 2.27 uA (37 %) | 4.13 uA |
+| schematic, with the former 362 fF and 4 fF estimates | ss | 6.97 MHz | 0.703 V | 0.529 V | 3.81 pF | 74.2 fF | 2.27 uA (37 %) | 4.13 uA |
 | extracted | ss | 6.97 MHz | 0.714 V | 0.523 V | 3.81 pF | 82.9 fF | 2.72 uA (65 %) | 4.17 uA |
 | extracted | ss_caplow | 6.85 MHz | 0.719 V | 0.524 V | 3.01 pF | 82.1 fF | 2.12 uA (28 %) | 3.79 uA |
 

@@ -12,4 +12,4 @@ Near 20 stages the margin sits close to the 20 % bar, so a few millivolts of mea
 
 The chain keeps 22 stages, the count that meets the bar with room for the spread of the drop and the clock. A step at ff 1.00 V depends on C and not on N, so the extra stages do not raise the regulated maximum (1.76 V at ff 70 C 1.00 V with no load, regulation bench in `signoff run`, schematic).
 
-The bench now takes C as the two drawn 29 x 29 um units, with which `make sizing` gives Cs 74.2 fF and C 3.81 pF. Its figures on the drawn chain are in doc/notes/dickson-layout.md.
+The bench now takes C as the two drawn 29 x 29 um units, with which the schematic chain and its former wire estimates give Cs 74.2 fF and C 3.81 pF. `make sizing` now runs on the extracted chain, at ss and at ss_caplow, and its figures are in doc/notes/dickson-layout.md.
