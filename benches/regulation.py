@@ -5,11 +5,10 @@ import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "scripts"))
 
-from bench import main, pump_stages, report, say, set_temp
-from circuit import apply_codes, deck, trim
+from bench import main, report, say, set_temp
+from circuit import apply_codes, deck, regulation_start, trim
 from measure import MeasureError, average, crossings, frequency
 
-PRECHARGE = 1.60
 CHUNK = 20e-6
 LIMIT = 200e-6
 RISES = 3
@@ -20,11 +19,7 @@ def run(corner, mode="field"):
     osc_code, pg_code = trim(corner, session)
 
     # Start with vin present, storage at 1.60 V and the chain at a staircase
-    stages = pump_stages(corner.netlist)
-    levels = [corner.vdd + (PRECHARGE - corner.vdd) * k / stages for k in range(1, stages + 1)]
-    initial = [f".ic v(vin)={corner.vdd:g} v(teg)={corner.vdd:g} v(vout)={PRECHARGE:g}"]
-    initial += [f".ic v(xcs.n{k})={level:.4f}" for k, level in enumerate(levels, start=1)]
-    session.load(deck(corner, "regulation", f"dc {corner.vdd:g}", initial, mode))
+    session.load(deck(corner, "regulation", f"dc {corner.vdd:g}", regulation_start(corner), mode))
     set_temp(session, corner.temp)
     apply_codes(session, osc_code, pg_code)
     source = {"field": "ring", "tester": "tester clock", "monitor": "ring, test mode"}[mode]

@@ -3,27 +3,16 @@
 import pathlib
 import sys
 
-import numpy as np
-
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "scripts"))
 
 from bench import main, report, say, set_temp
-from circuit import STEP_RISE, STEP_START, VALID_PG_V, apply_codes, deck, trim
-from measure import MeasureError, crossings, first_full_cycle, rises_above, value_at
+from circuit import (STEP_RISE, STEP_START, VALID_PG_V, apply_codes, deck, pg_level, trim,
+                     valid_rises)
+from measure import MeasureError, crossings, first_full_cycle, value_at
 
 LIMIT = 320e-6
 HOLD = 20e-6
 CHUNK = 20e-6
-
-
-def pg_level(vin, vout):
-    """Level at which pg counts as high: half its own swing, or half of vin once it
-    is below vin, because pg only acts through gates supplied from vin."""
-    return np.maximum(vout, vin) / 2
-
-
-def valid_rises(time, pg, vin, vout):
-    return rises_above(time, pg, pg_level(vin, vout), vout, STEP_START, VALID_PG_V)
 
 
 def run(corner):
@@ -43,7 +32,7 @@ def run(corner):
     # Run on until a valid pg edge, then for a few regulation cycles more
     def next_stop(time):
         valid = valid_rises(time, session.vector("pg"), session.vector("vin"),
-                            session.vector("vout"))
+                            session.vector("vout"), STEP_START)
         return min(valid[0] + HOLD if valid else time[-1] + CHUNK, end)
 
     session.run_on(next_stop)
@@ -65,7 +54,7 @@ def run(corner):
     # Power-good, and whether vout had really arrived
     rises = crossings(time, pg, pg_level(vin, vout), 1)
     rises = rises[rises > STEP_START]
-    valid = valid_rises(time, pg, vin, vout)
+    valid = valid_rises(time, pg, vin, vout, STEP_START)
     if len(rises):
         report("vout_at_pg_v", value_at(time, vout, rises[0]))
     if len(rises) and (not valid or rises[0] < valid[0]):

@@ -1,10 +1,15 @@
 """Whole-circuit deck and its production trim"""
 
-from bench import ROOT, osc_deck, osc_search, pg_deck, pg_search, say, set_code, strap_lines
+import numpy as np
+
+from bench import (ROOT, osc_deck, osc_search, pg_deck, pg_search, pump_stages, say, set_code,
+                   strap_lines)
+from measure import rises_above
 
 STEP_START = 1e-6
 VALID_PG_V = 1.50
 STEP_RISE = 1e-6
+PRECHARGE = 1.60
 
 
 def trim(corner, session):
@@ -42,7 +47,26 @@ def tester_pins(corner, external=True):
             "rtclk tester_clock tclk 50"]
 
 
-def deck(corner, name, source, initial=(), mode="field"):
+def pg_level(vin, vout):
+    """Level at which pg counts as high: half its own swing, or half of vin once it
+    is below vin, because pg only acts through gates supplied from vin."""
+    return np.maximum(vout, vin) / 2
+
+
+def valid_rises(time, pg, vin, vout, after):
+    return rises_above(time, pg, pg_level(vin, vout), vout, after, VALID_PG_V)
+
+
+def regulation_start(corner):
+    """Initial state of regulation: vin present, storage at 1.60 V, the chain at a staircase."""
+    stages = pump_stages(corner.netlist)
+    levels = [corner.vdd + (PRECHARGE - corner.vdd) * k / stages for k in range(1, stages + 1)]
+    lines = [f".ic v(vin)={corner.vdd:g} v(teg)={corner.vdd:g} v(vout)={PRECHARGE:g}"]
+    lines += [f".ic v(xcs.n{k})={level:.4f}" for k, level in enumerate(levels, start=1)]
+    return lines
+
+
+def deck(corner, name, source, initial=(), mode="field", probes=()):
     """The macro with the TEG behind 10 ohm, 20 pF storage and its load."""
     load = corner.iload
     return corner.deck(name, [
@@ -61,7 +85,8 @@ def deck(corner, name, source, initial=(), mode="field"):
         *initial,
         "* bench probe for the stop condition: pg above half of vout, once vout is valid",
         f"bpg_valid pg_valid 0 v=v(vout) >= {VALID_PG_V:g} ? v(pg)-0.5*v(vout) : -1",
-        ".save v(vin) v(vout) v(pg) v(pg_valid) v(clk_out) v(xcs.ph1) v(xcs.ph2) i(vteg)",
+        ".save v(vin) v(vout) v(pg) v(pg_valid) v(clk_out) v(xcs.ph1) v(xcs.ph2) i(vteg) "
+        + " ".join(probes),
     ])
 
 

@@ -29,7 +29,7 @@ def taps(v0, gain, centre, step):
 
 
 def build(path, v0=0.639, gain=0.585e6, centre=1.706, step=0.020, total=5.6e6, segment=0.5e6,
-          ctop=0.18, hyst=5, sink=2):
+          ctop=0.18, hyst=5, sink=2, valid_pl=8, valid_nl=16, valid_coupling=0.03):
     s = Sheet()
     ports = [("iopin", "vout"), ("iopin", "vss"), ("ipin", "pgtrim3"), ("ipin", "pgtrim2"),
              ("ipin", "pgtrim1"), ("ipin", "pgtrim0"), ("opin", "pg")]
@@ -124,6 +124,25 @@ def build(path, v0=0.639, gain=0.585e6, centre=1.706, step=0.020, total=5.6e6, s
         x = 300 * (k + 2)
         s.fet("pfet", "MPI" + tag, x, -700, y, a, "vout", "vout", wp, lp, why, model=pmodel)
         s.fet("nfet", "MNI" + tag, x + 400, -500, y, a, "vss", "vss", wn, ln, why, model=nmodel)
+
+    # Hold pg low until the detector is valid
+    # Below about 1 V the output stage cannot drive pg, and after a collapse of vout x can be
+    # left low, so pg could follow vout or keep a mid-level. hold compares a mirror of MPT
+    # with a regular-Vt nfet on a, which only wins once a clears its threshold. Below that,
+    # in any state, hold follows vout and pulls y and pg to vss.
+    s.fet("pfet", "MPV", 0, -2800, "hold", "a", "vout", "vout", 0.42, valid_pl,
+          "mirror of MPT, about a twentieth of the ladder current")
+    s.fet("nfet", "MNV", 150, -2800, "hold", "a", "vss", "vss", 0.42, valid_nl,
+          "regular Vt, long: outruns MPV once a is above its threshold", model="nfet_01v8")
+    x = 300
+    if valid_coupling > 0:
+        side = cap_side(valid_coupling)
+        s.cap("CH", x + 750, -2800, "vout", "hold", side, side,
+              "carries hold up on a fast climb")
+    s.fet("nfet", "MNY", x + 300, -2800, "y", "hold", "vss", "vss", 0.84, 0.5,
+          "outruns MPI1 at any vout, so y and the hysteresis reset")
+    s.fet("nfet", "MNP", x + 450, -2800, "pg", "hold", "vss", "vss", 0.84, 0.5,
+          "outruns MPI3, whose gate may be left low, down to 0.3 V")
 
     s.write(path, "xschem/generate/pg_detector.py")
 
