@@ -28,7 +28,7 @@ def taps(v0, gain, centre, step):
     return [gain / (centre + (code - 8) * step - v0) for code in range(16)]
 
 
-def build(path, v0=0.639, gain=0.585e6, centre=1.706, step=0.020, total=5.6e6, segment=0.5e6,
+def build(path, v0=0.639, gain=0.585e6, centre=1.694, step=0.025, total=5.6e6, segment=0.5e6,
           ctop=0.18, hyst=5, sink=2, valid_pl=8, valid_nl=16, valid_coupling=0.03):
     s = Sheet()
     ports = [("iopin", "vout"), ("iopin", "vss"), ("ipin", "pgtrim3"), ("ipin", "pgtrim2"),
@@ -50,7 +50,7 @@ def build(path, v0=0.639, gain=0.585e6, centre=1.706, step=0.020, total=5.6e6, s
     x = 120 * count
     for k in range(15):
         s.res("RS%d" % (k + 1), x + 120 * k, -1200, "t%d" % k, "t%d" % (k + 1), "vss",
-              RES_W, res_length(below[k] - below[k + 1]), "graded for equal 20 mV steps" if k == 0 else "step")
+              RES_W, res_length(below[k] - below[k + 1]), "graded for equal %g mV steps" % (step * 1e3) if k == 0 else "step")
     x += 120 * 15
     s.res("RB", x, -1200, "t15", "f", "vss", RES_W, res_length(below[15]), "code 15 tap")
 
