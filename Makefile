@@ -49,9 +49,9 @@ test: netlists corners
 
 # Design-review runs, outside CI
 REVIEW := $(BUILD)/review
-.PHONY: review welltie testmode sizing
+.PHONY: review welltie testmode sizing climb
 
-review: welltie testmode sizing
+review: welltie testmode sizing climb
 
 # Run one review deck in its own folder: $(1) deck, $(2) folder, $(3) corner, $(4) extra lines
 define review_deck
@@ -74,3 +74,14 @@ testmode: $(BUILD)/spice/test_mux.spice $(BUILD)/spice/level_shifter.spice corne
 
 sizing: netlists corners
 	python3 scripts/sizing.py
+
+# Climb rates: the fastest climb_v_per_us of the recovery bench at each corner
+CLIMB_TT ?= 0.71
+CLIMB_SS ?= 0.5
+CLIMB_FF ?= 0.99
+
+climb: $(BUILD)/spice/pg_detector.spice corners
+	$(call review_deck,pg_detector_climb,climb_tt,tt,'.temp 27' '.param code=8 rate=$(CLIMB_TT)')
+	$(call review_deck,pg_detector_climb,climb_ss,ss,'.temp 0' '.param code=5 rate=$(CLIMB_SS)')
+	$(call review_deck,pg_detector_climb,climb_ff,ff,'.temp 70' '.param code=10 rate=$(CLIMB_FF)')
+	$(call review_deck,pg_detector_climb,climb_ff0,ff,'.temp 0' '.param code=10 rate=$(CLIMB_FF)')

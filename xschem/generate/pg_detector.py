@@ -126,19 +126,22 @@ def build(path, v0=0.639, gain=0.585e6, centre=1.694, step=0.025, total=5.6e6, s
         s.fet("nfet", "MNI" + tag, x + 400, -500, y, a, "vss", "vss", wn, ln, why, model=nmodel)
 
     # Hold pg low until the detector is valid
-    # Below about 1 V the output stage cannot drive pg, and after a collapse of vout x can be
-    # left low, so pg could follow vout or keep a mid-level. hold compares a mirror of MPT
-    # with a regular-Vt nfet on a, which only wins once a clears its threshold. Below that,
-    # in any state, hold follows vout and pulls y and pg to vss.
+    # Below about 1 V the output stage cannot drive pg, and the tap tree is off, so sense
+    # keeps whatever charge a collapse of vout left on it and x can sit low. pg could then
+    # follow vout or keep a mid-level. hold compares a mirror of MPT with a regular-Vt nfet
+    # on a, which only wins once a clears its threshold. Below that, in any state, hold
+    # follows vout, ties sense to the foot (where the comparator reads below its trip) and
+    # pulls y and pg to vss.
     s.fet("pfet", "MPV", 0, -2800, "hold", "a", "vout", "vout", 0.42, valid_pl,
-          "mirror of MPT, about a twentieth of the ladder current")
+          "mirror of MPT, about a fortieth of the ladder current")
     s.fet("nfet", "MNV", 150, -2800, "hold", "a", "vss", "vss", 0.42, valid_nl,
           "regular Vt, long: outruns MPV once a is above its threshold", model="nfet_01v8")
     x = 300
     if valid_coupling > 0:
         side = cap_side(valid_coupling)
-        s.cap("CH", x + 750, -2800, "vout", "hold", side, side,
-              "carries hold up on a fast climb")
+        s.cap("CH", x, -2800, "vout", "hold", side, side, "carries hold up on a fast climb")
+    s.fet("nfet", "MNR", x + 150, -2800, "sense", "hold", "f", "vss", 0.42, 0.5,
+          "sense near its working level, so the tap recovers at once when hold falls")
     s.fet("nfet", "MNY", x + 300, -2800, "y", "hold", "vss", "vss", 0.84, 0.5,
           "outruns MPI1 at any vout, so y and the hysteresis reset")
     s.fet("nfet", "MNP", x + 450, -2800, "pg", "hold", "vss", "vss", 0.84, 0.5,
