@@ -29,7 +29,7 @@ def taps(v0, gain, centre, step):
 
 
 def build(path, v0=0.639, gain=0.585e6, centre=1.694, step=0.025, total=5.6e6, segment=0.5e6,
-          ctop=0.18, hyst=5, sink=2, valid_pl=8, valid_nl=16, valid_coupling=0.03):
+          ctop=0.18, hyst=5, sink=2, valid_pl=8, valid_nl=16, valid_coupling=0.15):
     s = Sheet()
     ports = [("iopin", "vout"), ("iopin", "vss"), ("ipin", "pgtrim3"), ("ipin", "pgtrim2"),
              ("ipin", "pgtrim1"), ("ipin", "pgtrim0"), ("opin", "pg")]
@@ -139,7 +139,7 @@ def build(path, v0=0.639, gain=0.585e6, centre=1.694, step=0.025, total=5.6e6, s
     x = 300
     if valid_coupling > 0:
         side = cap_side(valid_coupling)
-        s.cap("CH", x, -2800, "vout", "hold", side, side, "carries hold up on a fast climb")
+        s.cap("CH", x, -2800, "vout", "hold", side, side, "carries hold up on a fast climb, ahead of MNV")
     s.fet("nfet", "MNR", x + 150, -2800, "sense", "hold", "f", "vss", 0.42, 0.5,
           "sense near its working level, so the tap recovers at once when hold falls")
     s.fet("nfet", "MNY", x + 300, -2800, "y", "hold", "vss", "vss", 0.84, 0.5,
