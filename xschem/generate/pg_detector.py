@@ -147,6 +147,13 @@ def build(path, v0=0.639, gain=0.585e6, centre=1.694, step=0.025, total=5.6e6, s
     s.fet("nfet", "MNP", x + 450, -2800, "pg", "hold", "vss", "vss", 0.84, 0.5,
           "outruns MPI3, whose gate may be left low, down to 0.3 V")
 
+    # Discharge pg when vout collapses
+    # Below the threshold of MPI3 no device on vout can pull pg down, so a fast collapse
+    # leaves pg near 0.4 V at ss 0 C, above half of vin, with the ring stopped. MND, a wide
+    # diode from pg into vout, carries pg further down on its subthreshold tail.
+    s.fet("nfet", "MND", x + 600, -2800, "pg", "pg", "vout", "vss", 5, 0.5,
+          "wide for its subthreshold current; off while pg is at or below vout")
+
     s.write(path, "xschem/generate/pg_detector.py")
 
 
