@@ -3,13 +3,12 @@
 import pathlib
 import sys
 
-import numpy as np
-
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "scripts"))
 
 from bench import main, report, say, set_temp
-from circuit import STEP_RISE, STEP_START, VALID_PG_V, apply_codes, deck, trim
-from measure import MeasureError, crossings, first_full_cycle, rises_above, stall_start, value_at
+from circuit import (STEP_RISE, STEP_START, VALID_PG_V, apply_codes, deck, pg_level, trim,
+                     valid_rises)
+from measure import MeasureError, crossings, first_full_cycle, stall_start, value_at
 
 LIMIT = 320e-6
 HOLD = 20e-6
@@ -18,16 +17,6 @@ CHUNK = 20e-6
 # A cold start that no longer lifts vout ends early, with no t_pg_us
 STALL_CYCLES = 200
 STALL_RISE = 1e-3
-
-
-def pg_level(vin, vout):
-    """Level at which pg counts as high: half its own swing, or half of vin once it
-    is below vin, because pg only acts through gates supplied from vin."""
-    return np.maximum(vout, vin) / 2
-
-
-def valid_rises(time, pg, vin, vout):
-    return rises_above(time, pg, pg_level(vin, vout), vout, STEP_START, VALID_PG_V)
 
 
 def run(corner):
@@ -52,7 +41,7 @@ def run(corner):
     # Run on until a valid pg edge, then for a few regulation cycles more
     def next_stop(time):
         valid = valid_rises(time, session.vector("pg"), session.vector("vin"),
-                            session.vector("vout"))
+                            session.vector("vout"), STEP_START)
         if valid:
             return min(valid[0] + HOLD, end)
         if stalled(time) is not None:
@@ -78,7 +67,7 @@ def run(corner):
     # Power-good, and whether vout had really arrived
     rises = crossings(time, pg, pg_level(vin, vout), 1)
     rises = rises[rises > STEP_START]
-    valid = valid_rises(time, pg, vin, vout)
+    valid = valid_rises(time, pg, vin, vout, STEP_START)
     if len(rises):
         report("vout_at_pg_v", value_at(time, vout, rises[0]))
     if len(rises) and (not valid or rises[0] < valid[0]):

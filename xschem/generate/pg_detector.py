@@ -28,8 +28,8 @@ def taps(v0, gain, centre, step):
     return [gain / (centre + (code - 8) * step - v0) for code in range(16)]
 
 
-def build(path, v0=0.639, gain=0.585e6, centre=1.706, step=0.020, total=5.6e6, segment=0.5e6,
-          ctop=0.18, hyst=5, sink=2):
+def build(path, v0=0.639, gain=0.585e6, centre=1.694, step=0.025, total=5.6e6, segment=0.5e6,
+          ctop=0.18, hyst=5, sink=2, valid_pl=8, valid_nl=16, valid_coupling=0.15):
     s = Sheet()
     ports = [("iopin", "vout"), ("iopin", "vss"), ("ipin", "pgtrim3"), ("ipin", "pgtrim2"),
              ("ipin", "pgtrim1"), ("ipin", "pgtrim0"), ("opin", "pg")]
@@ -50,7 +50,7 @@ def build(path, v0=0.639, gain=0.585e6, centre=1.706, step=0.020, total=5.6e6, s
     x = 120 * count
     for k in range(15):
         s.res("RS%d" % (k + 1), x + 120 * k, -1200, "t%d" % k, "t%d" % (k + 1), "vss",
-              RES_W, res_length(below[k] - below[k + 1]), "graded for equal 20 mV steps" if k == 0 else "step")
+              RES_W, res_length(below[k] - below[k + 1]), "graded for equal %g mV steps" % (step * 1e3) if k == 0 else "step")
     x += 120 * 15
     s.res("RB", x, -1200, "t15", "f", "vss", RES_W, res_length(below[15]), "code 15 tap")
 
@@ -124,6 +124,35 @@ def build(path, v0=0.639, gain=0.585e6, centre=1.706, step=0.020, total=5.6e6, s
         x = 300 * (k + 2)
         s.fet("pfet", "MPI" + tag, x, -700, y, a, "vout", "vout", wp, lp, why, model=pmodel)
         s.fet("nfet", "MNI" + tag, x + 400, -500, y, a, "vss", "vss", wn, ln, why, model=nmodel)
+
+    # Hold pg low until the detector is valid
+    # Below about 1 V the output stage cannot drive pg, and the tap tree is off, so sense
+    # keeps whatever charge a collapse of vout left on it and x can sit low. pg could then
+    # follow vout or keep a mid-level. hold compares a mirror of MPT with a regular-Vt nfet
+    # on a, which only wins once a clears its threshold. Below that, in any state, hold
+    # follows vout, ties sense to the foot (where the comparator reads below its trip) and
+    # pulls y and pg to vss.
+    s.fet("pfet", "MPV", 0, -2800, "hold", "a", "vout", "vout", 0.42, valid_pl,
+          "mirror of MPT, about a fortieth of the ladder current")
+    s.fet("nfet", "MNV", 150, -2800, "hold", "a", "vss", "vss", 0.42, valid_nl,
+          "regular Vt, long: outruns MPV once a is above its threshold", model="nfet_01v8")
+    x = 300
+    if valid_coupling > 0:
+        side = cap_side(valid_coupling)
+        s.cap("CH", x, -2800, "vout", "hold", side, side, "carries hold up on a fast climb, ahead of MNV")
+    s.fet("nfet", "MNR", x + 150, -2800, "sense", "hold", "f", "vss", 0.42, 0.5,
+          "sense near its working level, so the tap recovers at once when hold falls")
+    s.fet("nfet", "MNY", x + 300, -2800, "y", "hold", "vss", "vss", 0.84, 0.5,
+          "outruns MPI1 at any vout, so y and the hysteresis reset")
+    s.fet("nfet", "MNP", x + 450, -2800, "pg", "hold", "vss", "vss", 0.84, 0.5,
+          "outruns MPI3, whose gate may be left low, down to 0.3 V")
+
+    # Discharge pg when vout collapses
+    # Below the threshold of MPI3 no device on vout can pull pg down, so a fast collapse
+    # leaves pg near 0.4 V at ss 0 C, above half of vin, with the ring stopped. MND, a wide
+    # diode from pg into vout, carries pg further down on its subthreshold tail.
+    s.fet("nfet", "MND", x + 600, -2800, "pg", "pg", "vout", "vss", 5, 0.5,
+          "wide for its subthreshold current; off while pg is at or below vout")
 
     s.write(path, "xschem/generate/pg_detector.py")
 
