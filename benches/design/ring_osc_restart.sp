@@ -1,7 +1,7 @@
 Ring oscillator stop and restart at typical
 * Run from /work/main after `make corners netlists`.
 * Change the corner include, .temp, vteg and the ftrim straps for other corners
-* (27 C codes: tt 4, ss 7, ff 2).
+* (27 C codes: tt 3, ss 5, ff 1).
 .include build/corners/tt.spice
 .include build/spice/ring_osc.spice
 .include build/spice/test_mux.spice
@@ -17,10 +17,10 @@ xosc vin 0 pg tmode ftrim2 ftrim1 ftrim0 clk_int ring_osc
 vpg pg 0 pwl(0 0 3.013u 0 3.018u 1.95 5.5u 1.95 5.505u 0)
 vtmode tmode 0 0
 
-* trim code 4 on straps
-rftrim2 ftrim2 vin 1
-rftrim1 ftrim1 0 1
-rftrim0 ftrim0 0 1
+* trim code 3 on straps
+rftrim2 ftrim2 0 1
+rftrim1 ftrim1 vin 1
+rftrim0 ftrim0 vin 1
 
 * test mux, clock driver input and wire
 xmux vin 0 clk_int tclk test_en test_ext clk tmode_mux clk_mon test_mux

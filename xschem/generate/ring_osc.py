@@ -11,14 +11,15 @@ LOUT = 0.5
 
 def build(path, stages=5, ratio=8, unit=(2, 1), core_units=10, fixed_units=11,
           rsegments=8, rlength=60, nbias=(4, 1), starve=((2, 1), (1, 1)),
-          inverter=(1, 0.5), startup=(0.42, 20), divide=0.94, output=(1.5, 0.5)):
+          inverter=(1, 0.5), startup=(0.42, 20), divide=0.82, output=(1.5, 0.5)):
     s = Sheet()
     ports = [("iopin", "vin"), ("iopin", "vss"), ("ipin", "pg"), ("ipin", "tmode"),
              ("ipin", "ftrim2"), ("ipin", "ftrim1"), ("ipin", "ftrim0"), ("opin", "clk_int")]
     for i, (kind, name) in enumerate(ports):
         s.port(kind, name, -400, -400 + 40 * i)
-    s.text("Bias is a beta multiplier in weak inversion, I = n UT ln(%d) / R, so it runs while the ring is stopped." % ratio, -400, -800)
-    s.text("Trim adds 1, 2 and 4 units to %d fixed units, so code 4 is the centre and a step is 5 to 9 %%." % fixed_units, -400, -760)
+    s.text("Bias is a beta multiplier in weak inversion, I = n UT ln(%d) / R, so it runs while the ring is stopped." % ratio, -400, -840)
+    s.text("Trim adds 1, 2 and 4 units to %d fixed units, a step of 5 to 9 %%. The ring diode is %gx the n starve" % (fixed_units, divide), -400, -800)
+    s.text("so that 10 MHz at 27 C takes code 1 at ff, 3 at tt and 5 at ss, each with a code to spare at either end.", -400, -760)
     s.text("pg reaches nfet gates only. A pfet gate at pg would draw drain leakage (GIDL) with pg above vin.", -400, -720)
     s.text("The loop NAND holds r0 high while pg is high and tmode is low, so clk_int rests low.", -400, -680)
     s.text("run follows a falling runr only while the last ring node is low, when r0 is already high.", -400, -640)
