@@ -6,7 +6,7 @@ import sys
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "scripts"))
 
 from bench import main, pump_stages, report, say, set_temp
-from circuit import apply_codes, deck, trim
+from circuit import STEP_RISE, STEP_START, apply_codes, deck, trim
 from measure import MeasureError, average, crossings, frequency
 
 PRECHARGE = 1.60
@@ -22,12 +22,26 @@ def run(corner, mode="field"):
     # Start with vin present, storage at 1.60 V and the chain at a staircase
     stages = pump_stages(corner.netlist)
     levels = [corner.vdd + (PRECHARGE - corner.vdd) * k / stages for k in range(1, stages + 1)]
-    initial = [f".ic v(vin)={corner.vdd:g} v(teg)={corner.vdd:g} v(vout)={PRECHARGE:g}"]
+    start_vin = corner.vdd
+    supply = f"dc {corner.vdd:g}"
+
+    # Cold nodes: an empty chain, and no input until the step, so the ring starts late
+    if mode == "cold":
+        levels = [0.0] * stages
+        start_vin = 0.0
+        supply = f"pwl(0 0 {STEP_START:g} 0 {STEP_START + STEP_RISE:g} {corner.vdd:g})"
+    initial = [f".ic v(vin)={start_vin:g} v(teg)={start_vin:g} v(vout)={PRECHARGE:g}"]
     initial += [f".ic v(xcs.n{k})={level:.4f}" for k, level in enumerate(levels, start=1)]
-    session.load(deck(corner, "regulation", f"dc {corner.vdd:g}", initial, mode))
+
+    # Hold one ring node in the operating point, because a transient can stay at the
+    # ring's balanced equilibrium for the whole record (ff 0 C 1.00 V)
+    initial.append(".ic v(xcs.xosc.r0)=0")
+    session.load(deck(corner, "regulation", supply, initial,
+                      "field" if mode == "cold" else mode))
     set_temp(session, corner.temp)
     apply_codes(session, osc_code, pg_code)
-    source = {"field": "ring", "tester": "tester clock", "monitor": "ring, test mode"}[mode]
+    source = {"field": "ring", "tester": "tester clock", "monitor": "ring, test mode",
+              "cold": f"empty stage nodes, input step at {STEP_START * 1e6:g} us"}[mode]
     say(f"{corner.name} {corner.temp:g} C, {corner.vdd:g} V, load {corner.iload * 1e6:g} uA, {source}")
 
     # Run until two whole regulation cycles are in the record
@@ -71,9 +85,9 @@ def run(corner, mode="field"):
 
 
 if __name__ == "__main__":
-    modes = {"--tester-clock": "tester", "--monitor": "monitor"}
+    modes = {"--tester-clock": "tester", "--monitor": "monitor", "--cold-nodes": "cold"}
     chosen = [modes[arg] for arg in sys.argv[1:] if arg in modes]
     unknown = [arg for arg in sys.argv[1:] if arg not in modes]
     if unknown or len(chosen) > 1:
-        raise SystemExit(f"usage: regulation.py [--tester-clock | --monitor]; got {sys.argv[1:]}")
+        raise SystemExit(f"usage: regulation.py [--tester-clock | --monitor | --cold-nodes]; got {sys.argv[1:]}")
     main(lambda corner: run(corner, chosen[0] if chosen else "field"))
