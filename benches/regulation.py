@@ -6,7 +6,7 @@ import sys
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "scripts"))
 
 from bench import main, report, say, set_temp
-from circuit import apply_codes, deck, regulation_start, trim
+from circuit import STEP_RISE, STEP_START, apply_codes, deck, regulation_start, trim
 from measure import MeasureError, average, crossings, frequency
 
 CHUNK = 20e-6
@@ -19,10 +19,17 @@ def run(corner, mode="field"):
     osc_code, pg_code = trim(corner, session)
 
     # Start with vin present, storage at 1.60 V and the chain at a staircase
-    session.load(deck(corner, "regulation", f"dc {corner.vdd:g}", regulation_start(corner), mode))
+    supply = f"dc {corner.vdd:g}"
+
+    # Cold nodes: an empty chain, and no input until the step, so the ring starts late
+    if mode == "cold":
+        supply = f"pwl(0 0 {STEP_START:g} 0 {STEP_START + STEP_RISE:g} {corner.vdd:g})"
+    session.load(deck(corner, "regulation", supply, regulation_start(corner, mode == "cold"),
+                      "field" if mode == "cold" else mode))
     set_temp(session, corner.temp)
     apply_codes(session, osc_code, pg_code)
-    source = {"field": "ring", "tester": "tester clock", "monitor": "ring, test mode"}[mode]
+    source = {"field": "ring", "tester": "tester clock", "monitor": "ring, test mode",
+              "cold": f"empty stage nodes, input step at {STEP_START * 1e6:g} us"}[mode]
     say(f"{corner.name} {corner.temp:g} C, {corner.vdd:g} V, load {corner.iload * 1e6:g} uA, {source}")
 
     # Run until two whole regulation cycles are in the record
@@ -71,9 +78,9 @@ def run(corner, mode="field"):
 
 
 if __name__ == "__main__":
-    modes = {"--tester-clock": "tester", "--monitor": "monitor"}
+    modes = {"--tester-clock": "tester", "--monitor": "monitor", "--cold-nodes": "cold"}
     chosen = [modes[arg] for arg in sys.argv[1:] if arg in modes]
     unknown = [arg for arg in sys.argv[1:] if arg not in modes]
     if unknown or len(chosen) > 1:
-        raise SystemExit(f"usage: regulation.py [--tester-clock | --monitor]; got {sys.argv[1:]}")
+        raise SystemExit(f"usage: regulation.py [--tester-clock | --monitor | --cold-nodes]; got {sys.argv[1:]}")
     main(lambda corner: run(corner, chosen[0] if chosen else "field"))

@@ -57,12 +57,21 @@ def valid_rises(time, pg, vin, vout, after):
     return rises_above(time, pg, pg_level(vin, vout), vout, after, VALID_PG_V)
 
 
-def regulation_start(corner):
-    """Initial state of regulation: vin present, storage at 1.60 V, the chain at a staircase."""
+def regulation_start(corner, cold=False):
+    """Initial state of regulation: vin present, storage at 1.60 V, the chain at a staircase.
+    With cold set, the stage nodes are empty and vin is 0 V until its step."""
     stages = pump_stages(corner.netlist)
     levels = [corner.vdd + (PRECHARGE - corner.vdd) * k / stages for k in range(1, stages + 1)]
-    lines = [f".ic v(vin)={corner.vdd:g} v(teg)={corner.vdd:g} v(vout)={PRECHARGE:g}"]
+    start_vin = corner.vdd
+    if cold:
+        levels = [0.0] * stages
+        start_vin = 0.0
+    lines = [f".ic v(vin)={start_vin:g} v(teg)={start_vin:g} v(vout)={PRECHARGE:g}"]
     lines += [f".ic v(xcs.n{k})={level:.4f}" for k, level in enumerate(levels, start=1)]
+
+    # Hold one ring node in the operating point, because a transient can stay at the
+    # ring's balanced equilibrium for the whole record (ff 0 C 1.00 V)
+    lines.append(".ic v(xcs.xosc.r0)=0")
     return lines
 
 
