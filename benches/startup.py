@@ -3,9 +3,11 @@
 import pathlib
 import sys
 
+import numpy as np
+
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "scripts"))
 
-from bench import main, report, say, set_temp
+from bench import OSC_TARGET_HZ, main, report, say, set_temp
 from circuit import (STEP_RISE, STEP_START, VALID_PG_V, apply_codes, deck, pg_level, trim,
                      valid_rises)
 from measure import MeasureError, crossings, first_full_cycle, stall_start, value_at
@@ -14,7 +16,8 @@ LIMIT = 320e-6
 HOLD = 20e-6
 CHUNK = 20e-6
 
-# A cold start that no longer lifts vout ends early, with no t_pg_us
+# A cold start that no longer lifts vout ends early, with no t_pg_us. The cycles are
+# counted at the ring's 10 MHz trim target, because the pump clock may not run at all.
 STALL_CYCLES = 200
 STALL_RISE = 1e-3
 
@@ -35,7 +38,7 @@ def run(corner):
     session.tran(1e-9, end)
 
     def stalled(time):
-        edges = crossings(time, session.vector("xcs.ph2"), session.vector("vin") / 2, 1)
+        edges = np.arange(STEP_START, time[-1], 1 / OSC_TARGET_HZ)
         return stall_start(time, session.vector("vout"), edges, STALL_CYCLES, STALL_RISE)
 
     # Run on until a valid pg edge, then for a few regulation cycles more
@@ -80,7 +83,8 @@ def run(corner):
         if stall is None:
             say("the record ended without power-good")
             return
-        say(f"vout rose less than {STALL_RISE * 1e3:g} mV over the last {STALL_CYCLES} pump clock cycles")
+        say(f"vout rose less than {STALL_RISE * 1e3:g} mV over the last {STALL_CYCLES} cycles "
+            f"of {OSC_TARGET_HZ / 1e6:g} MHz")
         report("t_stall_us", (stall - STEP_START) * 1e6)
         return
     t_pg = valid[0]
