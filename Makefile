@@ -76,9 +76,9 @@ sizing: netlists corners
 	python3 scripts/sizing.py
 
 # Climb rates: the fastest climb_v_per_us of the recovery bench at each corner
-CLIMB_TT ?= 0.71
-CLIMB_SS ?= 0.5
-CLIMB_FF ?= 0.99
+CLIMB_TT ?= 0.72
+CLIMB_SS ?= 0.55
+CLIMB_FF ?= 0.98
 
 climb: $(BUILD)/spice/pg_detector.spice corners
 	$(call review_deck,pg_detector_climb,climb_tt,tt,'.temp 27' '.param code=8 rate=$(CLIMB_TT)')

@@ -1,12 +1,12 @@
 # Power-good detector design notes
 
-One series string from vout to vss carries the bias of the whole detector: a diode-connected pfet_01v8_lvt (MPT, two units of W = 4 um, L = 4 um), a res_high_po ladder of 5.6 Mohm and a diode-connected nfet_01v8_lvt foot (MF, four units of W = 2.5 um, L = 2.5 um in parallel). The ladder carries about 0.2 uA at 1.70 V, and every other current is a mirror of it, so there is no separate bias and no start-up state. The 16 taps sit near the foot, about a tenth of the ladder above it. An nfet_01v8 tree selects one tap as the gate of the comparator MC, four MF units in series, which is loaded by MPL, one MPT unit. MC runs at eight times the current density of MF, so it trips when the tap sits n VT ln 8 (about 92 mV, PTAT) above the foot. The rising threshold is Vsg(MPT) + Vgs(MF), which is CTAT, plus that PTAT term divided by the tap fraction. While pg is low, five small pfets in series (MPH) add about 7% to the load through MPS, which the second-stage output y opens, and this sets the hysteresis. The second stage is a pfet on the comparator output x against a sink of two MF units in series, followed by two inverters to pg. CT (0.18 pF) from vout to the top of the tap section feeds the ramp current of vout into the lower ladder, so the tap keeps pace with fast edges despite the megohm ladder and the gate load of MC. Code 8 is the untrimmed code, each code moves the rising threshold by about 20 mV, and code 15 selects the lowest tap and gives the highest threshold.
+One series string from vout to vss carries the bias of the whole detector: a diode-connected pfet_01v8_lvt (MPT, two units of W = 4 um, L = 4 um), a res_high_po ladder of 5.6 Mohm and a diode-connected nfet_01v8_lvt foot (MF, four units of W = 2.5 um, L = 2.5 um in parallel). The ladder carries about 0.2 uA at 1.70 V, and every other current is a mirror of it, so there is no separate bias and no start-up state. The 16 taps sit near the foot, about a tenth of the ladder above it. An nfet_01v8 tree selects one tap as the gate of the comparator MC, four MF units in series, which is loaded by MPL, one MPT unit. MC runs at eight times the current density of MF, so it trips when the tap sits n VT ln 8 (about 92 mV, PTAT) above the foot. The rising threshold is Vsg(MPT) + Vgs(MF), which is CTAT, plus that PTAT term divided by the tap fraction. While pg is low, five small pfets in series (MPH) add about 7% to the load through MPS, which the second-stage output y opens, and this sets the hysteresis. The second stage is a pfet on the comparator output x against a sink of two MF units in series, followed by two inverters to pg. CT (0.18 pF) from vout to the top of the tap section feeds the ramp current of vout into the lower ladder, so the tap keeps pace with fast edges despite the megohm ladder and the gate load of MC. Code 8 is the untrimmed code, each code moves the rising threshold by about 25 mV, and code 15 selects the lowest tap and gives the highest threshold. A hold stage keeps pg low until vout is high enough for the comparator to decide, from any state (pg_detector-recovery.md).
 
 Figures below come from the schematic.
 
 ## Results
 
-pg_trim (signoff sim, 20 mismatch seeds at each corner):
+pg_trim (signoff sim, 20 mismatch seeds at each corner, with the 20 mV trim step that the section on the trim range replaced):
 
 | corner | untrimmed at 27 C | code | rise 27 / 0 / 70 C | fall 27 / 0 / 70 C | hysteresis | rise over 20 seeds | codes over 20 seeds |
 |---|---|---|---|---|---|---|---|
@@ -28,9 +28,20 @@ Design runs (pg_detector_cycles.sp, pg_detector_climb.sp, pg_detector_ramp.sp):
 
 The current from vout inside the 1.40 to 1.95 V window is 337 nA at ff 70 C (code 11, triangle of pg_detector_ramp.sp). On the same triangle the falling edge follows 0.64 us after the crossing at 50 mV/us.
 
+## Trim range
+
+With a 20 mV step the 20 mismatch seeds used pgtrim codes 1 to 7 at ss and 8 to 14 at ff, so a die three sigma from the mean would have pinned at code 0 or 15. The step is now 25 mV, the budget's largest, and the tap for code 8 is centred 12 mV lower, so the seeds of the two corners sit about equally far from the ends. The project rows pg_rise_mismatch_extremes and pg_trim_code_spare run pg_trim with 20 fixed seeds at ss and ff and hold the trimmed threshold to 1.70 V +/- 0.05 V and the code to 1 to 14.
+
+| corner | untrimmed at 27 C | code | rise after trim, 20 seeds | codes, 20 seeds | untrimmed mean +/- 3 sigma |
+|---|---|---|---|---|---|
+| ss | 1.777 V | 5 | 1.688 to 1.706 V | 3 to 8 | 1.652 to 1.904 V |
+| ff | FF_UNTRIM | FF_CODE | FF_RISE | FF_CODES | FF_3SIGMA |
+
+The figures come from `signoff sim signoff/siccoldstart.toml pg_trim --corner ss` and `--corner ff` on the schematic. Code 0 reaches 200 mV below code 8 and code 15 reaches 175 mV above it, so a three-sigma die still pins at an end (1.904 V at ss needs 204 mV, FF_LOW3 V at ff needs FF_NEED mV). Pinned there, it trims to within 10 mV of the end of the range, inside 1.70 V +/- 0.05 V. The measured step is 24.7 mV at ss (fast ramp of the trim search).
+
 ## Open budgets
 
-The hysteresis misses its 50 to 80 mV budget at ss (31 to 41 mV), at some tt seeds (44 mV at the lowest) and at some ff seeds (83 mV at the highest). MPH is a narrow device (W = 0.42 um) against the wide MPL, so its share of the load changes with the corner. A hysteresis device built from MPL's own unit would track, but at a tenth of the load it needs about ten units in series. The trim range is used nearly to its ends by the mismatch seeds (code 1 at ss, code 14 at ff).
+The hysteresis misses its 50 to 80 mV budget at ss (31 to 41 mV), at some tt seeds (44 mV at the lowest) and at some ff seeds (83 mV at the highest). MPH is a narrow device (W = 0.42 um) against the wide MPL, so its share of the load changes with the corner. A hysteresis device built from MPL's own unit would track, but at a tenth of the load it needs about ten units in series.
 
 ## The first design was replaced
 

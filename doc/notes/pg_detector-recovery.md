@@ -1,0 +1,47 @@
+# Power-good after a collapse of vout
+
+The detector holds pg low until vout is high enough for its comparator to decide. A hold node follows vout while a small mirror of MPT (MPV) outruns a long regular-Vt nfet on a (MNV), and falls once a clears the threshold of MNV. While hold is high it pulls y and pg to vss (MNY, MNP) and ties sense to the foot f (MNR), where the comparator reads below its trip. CH (0.15 pF from vout to hold) carries hold up on a fast climb, before the mirror has any current. A wide diode from pg into vout (MND) drains pg when vout collapses. Every node of the hold stage has a DC path at every vout, so the stage works from any state. It adds about 11 nA at 2.0 V (ff 70 C, detector alone) and no current once hold is low.
+
+Figures below come from the schematic.
+
+## What was seen
+
+In regulation at tt 27 C, 0.80 V and 1 uA, vout was pulled to 0 V through 100 ohm for 2 us and released (benches/recovery.py). vout came back to about 0.8 V from the charge left on the stage nodes, pg rose with it, and the ring stopped. The recovery bench gave vout_at_pg_v = 0.753 V and no pg edge with vout above 1.50 V in the 320 us record (signoff sim, recovery at tt, design before the hold stage). A fast climb of vout from charged stage nodes showed the same fault for a shorter time: pg followed vout from about 0.86 V.
+
+## Cause
+
+A collapse of vout turns off the tap tree, whose gates come from vout, so sense keeps its regulation level (0.35 to 0.42 V) with nothing to discharge it. When vout climbs again, MC conducts at once while MPL, a mirror of a string that carries almost no current yet, cannot pull x up. x stays low, MPI1 lifts y with vout, and pg follows vout. At 0.8 V or less the output stage cannot pull pg down, so pg kept a level above half of vin and the vin-domain gates read it as high. In the falling edge itself pg drains into vout only through MPI3, down to the threshold of MPI3, which left pg at about 0.4 V with vout at 0 V at ss 0 C.
+
+## Fix
+
+The hold stage described above. The first versions and what they showed:
+
+| version | result (schematic) |
+|---|---|
+| regular-Vt pfet on vout - f against a mirror of MF | the pfet drain kept 0.5 V after the collapse because its channel stops conducting at its threshold, so hold stayed low |
+| the same with a feedback nfet from hold | the feedback beat the pfet at every vout, so hold never released and the stage drew 29 uA at 2 V |
+| hold from MPV and MNV, with CH at 30 fF | met every climb of the detector alone, but at ff 70 C in the whole circuit hold released at 0.91 V while x was still low, and pg rose at vout = 0.914 V |
+| release gated by x, with a latch from hold | x reads low in DC at low vout while sense is stale, the latch released hold at 0.4 V, and pg followed vout |
+| MNR from sense to vss | no false pg, but sense then charges through the megohm tap after the release, and pg rose at 1.98 V on a 1 V/us climb at ff 70 C |
+| MNR from sense to f, CH at 0.15 pF | the present design |
+| coupling capacitors from vout to pg or pgb | pg rode up with vout on climbs (0.17 V before vout reached 1.5 V at ss 0 C) and still ended near 0.4 V after the collapse |
+
+The release of hold on a slow triangle is at 0.94 V (tt 27 C), 1.20 V (ss 0 C) and 0.78 V (ff 70 C), detector alone with the 27 C code. MND brings pg from 0.37 V to 0.28 V after 2 us at 0 V (ss 0 C, detector alone, 50 fF on pg).
+
+## Results
+
+`signoff sim signoff/siccoldstart.toml recovery --corner X` (schematic, 1 uA load, storage pulled to 0 V through 100 ohm for 2 us, 1 us after the first pg edge in regulation, then released). The rows recovery_pg_valid and recovery_time hold vout at the first pg edge after the release to at least 1.50 V and that edge to within 300 us of the release.
+
+| corner | codes (ftrim, pgtrim) | vout at the first pg edge | first pg edge after the release | fastest climb of vout |
+|---|---|---|---|---|
+| tt 27 C, 0.80 V | 4, 8 | 1.770 V | 4.70 us | 0.714 V/us |
+| ss 0 C, 0.70 V | 7, 5 | 1.772 V | 16.06 us | 0.555 V/us |
+| ff 70 C, 1.00 V | 2, 10 | 1.706 V | 2.60 us | 0.983 V/us |
+
+Before MND, the ss run gave a pg edge at vout = 0.002 V and 64.3 us: pg stayed at 0.40 V above the 0.35 V level with vout at 0 V, the ring stayed stopped, and the pump only restarted once pg had leaked below half of vin 47 us later.
+
+If no pg edge with vout above 1.50 V comes within 300 us of the release, the bench prints no t_pg_us, so the row fails and never passes on a short record. The bench also prints climb_v_per_us, the fastest rise of vout over any 0.2 us window from the release to the valid pg edge.
+
+## Climb rates
+
+CLIMB_RESULTS
