@@ -35,9 +35,9 @@ With a 20 mV step the 20 mismatch seeds used pgtrim codes 1 to 7 at ss and 8 to 
 | corner | untrimmed at 27 C | code | rise after trim, 20 seeds | codes, 20 seeds | untrimmed mean +/- 3 sigma |
 |---|---|---|---|---|---|
 | ss | 1.777 V | 5 | 1.688 to 1.706 V | 3 to 8 | 1.652 to 1.904 V |
-| ff | FF_UNTRIM | FF_CODE | FF_RISE | FF_CODES | FF_3SIGMA |
+| ff | 1.635 V | 10 | 1.687 to 1.712 V | 8 to 13 | 1.515 to 1.756 V |
 
-The figures come from `signoff sim signoff/siccoldstart.toml pg_trim --corner ss` and `--corner ff` on the schematic. Code 0 reaches 200 mV below code 8 and code 15 reaches 175 mV above it, so a three-sigma die still pins at an end (1.904 V at ss needs 204 mV, FF_LOW3 V at ff needs FF_NEED mV). Pinned there, it trims to within 10 mV of the end of the range, inside 1.70 V +/- 0.05 V. The measured step is 24.7 mV at ss (fast ramp of the trim search).
+The figures come from `signoff sim signoff/siccoldstart.toml pg_trim --corner ss` and `--corner ff` on the schematic. Code 0 reaches 200 mV below code 8 and code 15 reaches 175 mV above it, so a three-sigma die still pins at an end (1.904 V at ss needs 204 mV, 1.515 V at ff needs 185 mV). Pinned there, it trims to within 10 mV of the end of the range, inside 1.70 V +/- 0.05 V. The measured step is 24.7 mV at ss (fast ramp of the trim search).
 
 ## Open budgets
 

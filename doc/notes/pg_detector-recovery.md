@@ -1,12 +1,12 @@
 # Power-good after a collapse of vout
 
-The detector holds pg low until vout is high enough for its comparator to decide. A hold node follows vout while a small mirror of MPT (MPV) outruns a long regular-Vt nfet on a (MNV), and falls once a clears the threshold of MNV. While hold is high it pulls y and pg to vss (MNY, MNP) and ties sense to the foot f (MNR), where the comparator reads below its trip. CH (0.15 pF from vout to hold) carries hold up on a fast climb, before the mirror has any current. A wide diode from pg into vout (MND) drains pg when vout collapses. Every node of the hold stage has a DC path at every vout, so the stage works from any state. It adds about 11 nA at 2.0 V (ff 70 C, detector alone) and no current once hold is low.
+The detector holds pg low until vout is high enough for its comparator to decide. A hold node follows vout while a small mirror of MPT (MPV) outruns a long regular-Vt nfet on a (MNV), and falls once a clears the threshold of MNV. While hold is high it pulls y and pg to vss (MNY, MNP) and ties sense to the foot f (MNR), where the comparator reads below its trip. CH (0.15 pF from vout to hold) carries hold up on a fast climb, before the mirror has any current. A wide diode from pg into vout (MND) drains pg when vout collapses. Every node of the hold stage has a DC path at every vout, so the stage works from any state. The stage draws only the current of MPV, about 11 nA at 2.0 V (ff 70 C, detector alone).
 
 Figures below come from the schematic.
 
 ## What was seen
 
-In regulation at tt 27 C, 0.80 V and 1 uA, vout was pulled to 0 V through 100 ohm for 2 us and released (benches/recovery.py). vout came back to about 0.8 V from the charge left on the stage nodes, pg rose with it, and the ring stopped. The recovery bench gave vout_at_pg_v = 0.753 V and no pg edge with vout above 1.50 V in the 320 us record (signoff sim, recovery at tt, design before the hold stage). A fast climb of vout from charged stage nodes showed the same fault for a shorter time: pg followed vout from about 0.86 V.
+In regulation at tt 27 C, 0.80 V and 1 uA, vout was pulled to 0 V through 100 ohm for 2 us and released (benches/recovery.py). vout came back to about 0.8 V from the charge left on the stage nodes, pg rose with it, and the ring stopped. The recovery bench gave vout_at_pg_v = 0.753 V and no pg edge with vout above 1.50 V in the 320 us record (signoff sim, recovery at tt, design before the hold stage). The design review found the same fault for a shorter time on a fast climb of vout from charged stage nodes (tt 27 C, about 0.6 V/us), where pg followed vout from about 0.86 V.
 
 ## Cause
 
@@ -26,7 +26,7 @@ The hold stage described above. The first versions and what they showed:
 | MNR from sense to f, CH at 0.15 pF | the present design |
 | coupling capacitors from vout to pg or pgb | pg rode up with vout on climbs (0.17 V before vout reached 1.5 V at ss 0 C) and still ended near 0.4 V after the collapse |
 
-The release of hold on a slow triangle is at 0.94 V (tt 27 C), 1.20 V (ss 0 C) and 0.78 V (ff 70 C), detector alone with the 27 C code. MND brings pg from 0.37 V to 0.28 V after 2 us at 0 V (ss 0 C, detector alone, 50 fF on pg).
+The release of hold on a slow triangle is at 1.01 V (tt 27 C), 1.20 V (ss 0 C) and 0.78 V (ff 70 C), detector alone with the 27 C code. MND brings pg from 0.37 V to 0.28 V after 2 us at 0 V (ss 0 C, detector alone, 50 fF on pg).
 
 ## Results
 
@@ -44,4 +44,21 @@ If no pg edge with vout above 1.50 V comes within 300 us of the release, the ben
 
 ## Climb rates
 
-CLIMB_RESULTS
+`make climb` runs benches/design/pg_detector_climb.sp on the detector alone with the 27 C code of each corner. Besides the slow, fast and stalled climbs from 0 V it has two climbs at the fastest rate of the chain, taken from climb_v_per_us of the recovery runs above (0.72, 0.55 and 0.98 V/us): one from 0 V, and one after vout has been held at 1.75 V, collapsed to 0 V for 2 us and released.
+
+| run (schematic, detector alone) | tt 27 C, code 8 | ss 0 C, code 5 | ff 70 C, code 10 | ff 0 C, code 10 |
+|---|---|---|---|---|
+| first pg on the fastest climb from 0 V | 1.883 V | 1.965 V | 1.790 V | 1.853 V |
+| highest pg on it before vout reaches 1.5 V | 18 mV | 20 mV | 16 mV | 19 mV |
+| first pg on the fastest climb after a collapse | 1.771 V | 1.847 V | 1.672 V | 1.706 V |
+| highest pg on it from vout = 0.5 V to 1.5 V | 222 mV | 296 mV | 53 mV | 240 mV |
+| first pg on the slow, fast and stalled climbs | 1.713 / 1.779 / 1.735 V | 1.748 / 1.786 / 1.772 V | 1.676 / 1.696 / 1.688 V | 1.705 / 1.734 / 1.721 V |
+
+On the climbs after a collapse the highest pg is the charge that MND has not yet drained when vout passes 0.5 V, below half of vin at every corner, and it falls once hold rises. The detector's current from vout inside the 1.40 to 1.95 V window is 348 nA at ff 70 C with code 10 (pg_detector_ramp.sp, budget 400 nA), against 337 nA before the hold stage.
+
+## Main rows after the change
+
+| run (schematic) | figures |
+|---|---|
+| `signoff sim signoff/siccoldstart.toml startup --corner ss` (0.70 V) | t_pg_us 24.4, t_clk_us 1.00, vout_at_pg_v 1.766, vout_after_pg_min_v 1.595 |
+| `signoff sim signoff/siccoldstart.toml regulation --corner ff` | vout_min_v 1.498 to 1.570, vout_max_v 1.732 to 1.762 over 0.70 and 1.00 V with 0 and 1 uA, pin_uw 55.5 at 1.00 V and 1 uA |
