@@ -67,10 +67,43 @@ welltie: corners
 	$(call review_deck,welltie,welltie_ss,ss,'.temp 0' '.param vphi=0.70 fclk=6e6 vlo=1.0 vstep=0.15' '.csparam fclk={fclk}')
 	$(call review_deck,welltie,welltie_ff,ff,'.temp 70' '.param vphi=1.00 fclk=15e6 vlo=1.0 vstep=0.45' '.csparam fclk={fclk}')
 
-testmode: $(BUILD)/spice/test_mux.spice $(BUILD)/spice/level_shifter.spice corners
-	$(call review_deck,testmode,testmode_ss_1v62,ss,'.temp 0' '.param vlevel=0.70 violevel=1.62' '.csparam vlevel={vlevel} violevel={violevel}')
-	$(call review_deck,testmode,testmode_ss_1v98,ss,'.temp 0' '.param vlevel=0.70 violevel=1.98' '.csparam vlevel={vlevel} violevel={violevel}')
-	$(call review_deck,testmode,testmode_ff_1v98,ff,'.temp 70' '.param vlevel=1.00 violevel=1.98' '.csparam vlevel={vlevel} violevel={violevel}')
+testmode: netlists
+	signoff sim review/crossings.toml testmode --corner ss --at vddio=1.62,1.98 --out $(REVIEW)/testmode_ss
+	signoff sim review/crossings.toml testmode --corner ff --at vddio=1.98 --out $(REVIEW)/testmode_ff
 
 sizing: netlists corners
 	python3 scripts/sizing.py
+
+# Block benches at the corner crossings, outside CI, two runs at a time
+CROSSINGS := $(BUILD)/crossings
+CROSSING_CORNERS := ss_cold,ff_hot_low,ff_cold_high,tt_cold,tt_hot,ss_rclow,ff_rchigh
+CROSSINGS_JOBS ?= 2
+CROSSING_SIM = signoff sim review/crossings.toml -j $(CROSSINGS_JOBS)
+CROSSING_PARTS := osc_trim pg_trim testmode regulation_low regulation_typical regulation_high
+.PHONY: crossings $(addprefix crossings-,$(CROSSING_PARTS))
+
+# Run the parts one after another, go on past a failed one, and fail at the end
+crossings: netlists
+	@failed=""; \
+	for part in $(CROSSING_PARTS); do $(MAKE) --no-print-directory crossings-$$part || failed="$$failed $$part"; done; \
+	for part in $(CROSSING_PARTS); do echo "== $$part"; cat $(CROSSINGS)/$$part/spec/table.md 2>/dev/null; done; \
+	if [ -n "$$failed" ]; then echo "crossings failed:$$failed"; exit 1; fi
+
+crossings-osc_trim: netlists
+	$(CROSSING_SIM) osc_trim --corner $(CROSSING_CORNERS) --out $(CROSSINGS)/osc_trim
+
+crossings-pg_trim: netlists
+	$(CROSSING_SIM) pg_trim --corner $(CROSSING_CORNERS) --samples 0 --out $(CROSSINGS)/pg_trim
+
+crossings-testmode: netlists
+	$(CROSSING_SIM) testmode --corner $(CROSSING_CORNERS) --out $(CROSSINGS)/testmode
+
+# Regulation at the input of each case: 1 uA at the low inputs, no load at 1.00 V for overshoot
+crossings-regulation_low: netlists
+	$(CROSSING_SIM) regulation --corner ss_cold,ff_hot_low,ss_rclow --at vdd=0.70 --at iload=1e-6 --out $(CROSSINGS)/regulation_low
+
+crossings-regulation_typical: netlists
+	$(CROSSING_SIM) regulation --corner tt_cold,tt_hot --at vdd=0.80 --at iload=1e-6 --out $(CROSSINGS)/regulation_typical
+
+crossings-regulation_high: netlists
+	$(CROSSING_SIM) regulation --corner ff_cold_high,ff_rchigh --at vdd=1.00 --at iload=0 --out $(CROSSINGS)/regulation_high

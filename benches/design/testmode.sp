@@ -1,10 +1,8 @@
 * Test-mode pads against the vin domain
-* Run from a folder whose corner.spice holds the models, .temp and the
-* parameters vlevel (vin) and violevel (vddio), each also as a .csparam;
-* make testmode writes it.
-.include corner.spice
-.include ../../spice/test_mux.spice
-.include ../../spice/level_shifter.spice
+* The sign-off supplies models, cells, vdd (vin) and vddio: make testmode.
+.param vlevel={vdd} violevel={vddio}
+.csparam vlevel={vlevel}
+.csparam violevel={violevel}
 .options num_threads=1
 
 * supplies and the ring clock through a real source impedance

@@ -28,4 +28,8 @@ The other figures that depend on the ring current were run again with the new co
 | restart after pg falls (ring_osc_restart.sp) | at most 0.3 us | 72 ns | 148 ns | 44 ns | 55 ns |
 | input current with the ring stopped (ring_osc_restart.sp) | at most 2 uA | 0.71 uA | 0.44 uA | 1.60 uA | 0.98 uA |
 
+In regulation at tt, 0.80 V and 1 uA the input power is 28.3 uW (input_power, limit 60 uW), and in test mode the ring reaches clk_out at 10.33 MHz while pg is high (monitor_clock_pg), both from `signoff sim signoff/siccoldstart.toml` on the schematic.
+
 The cold start at ss (`signoff sim signoff/siccoldstart.toml startup --corner ss`, schematic, codes ftrim 5 and pgtrim 4) gives t_pg_us 24.2, vout_at_pg_v 1.754, t_clk_us 1.00 and vout_after_pg_min_v 1.622, the same as with the old code 7, since the ring at its ss code runs at 6.94 MHz at 0 C against 6.99 MHz before.
+
+At tt and ff the cold start to 0.70 V gives t_pg_us 10.8 and 7.28, t_clk_us 0.90 and 0.61, and vout_at_pg_v 1.716 and 1.689 (same command with `--corner tt,ff --at vdd=0.70`, schematic).
