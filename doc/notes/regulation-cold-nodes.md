@@ -18,4 +18,4 @@ The figures are from the schematic, by the command above at commit acb83b3 (ftri
 
 ## Cause
 
-Before the first charge reaches vout, about 1.4 uA (the 1 uA load and the detector) leaves the 20 pF storage at 70 mV/us. The input is absent for 1 us and rises for 1 us more, the ring starts about 1 us after the step begins (t_clk_us 1.00 at ss in startup), and the empty chain of 22 stages then needs several cycles per stage before vout gains charge. Holding 1.40 V would need all of that within about 3 us, which the present chain and ring can't do at ss.
+Before the first charge reaches vout, about 1.4 uA (the 1 uA load and the detector) leaves the 20 pF storage at 70 mV/us, so vout holds 1.40 V only if the chain delivers within about 3 us of the start. In a transient of the same deck (schematic, ss 0 C 0.70 V), the input is absent until 1 us and rises until 2 us, and clk_int first rises at 2.05 us. The empty chain then fills from stage to stage, and n22 passes 1.2 V only at 5.7 us. vout bottoms out at 1.195 V at 7.9 us and is back above 1.40 V at 12.2 us. Holding the limit would need a pump that fills its 22 stages several times faster at ss, or a larger storage, and neither is part of the present design.
