@@ -25,7 +25,7 @@ You run every case with `make crossings`, which calls `signoff sim review/crossi
 
 ## Results
 
-Every figure below is from the schematic (leaf cells netlisted from xschem with junction areas, the top level with its wire-load estimates). The ring, detector and level shifter figures come from the `make crossings` run on the circuit of commit 40ae547 (build/crossings/osc_trim, pg_trim and testmode). The regulation figures come from `make crossings-regulation_low crossings-regulation_typical crossings-regulation_high` at commit acb83b3, after the bench change described below. Because the configuration includes the project rows, these runs also repeat each case at 0 C, 1.00 V and no load for regulation_ff_cold_min and regulation_ff_cold_max, and all of those repeats hold too.
+Every figure below is from the schematic (leaf cells netlisted from xschem with junction areas, the top level with its wire-load estimates). The ring, detector and level shifter figures come from the `make crossings` run on the circuit of commit 40ae547 (build/crossings/osc_trim, pg_trim and testmode). The regulation figures come from `make crossings-regulation_low crossings-regulation_typical crossings-regulation_high` at commit acb83b3, after the bench change described below. Because the configuration includes the project rows, these runs also repeat each case at 0 C (the temperature of regulation_ff_cold_min and regulation_ff_cold_max, with the input and load of the command line), and all of those repeats hold too.
 
 ### Ring oscillator and test mux (osc_trim)
 
