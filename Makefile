@@ -112,9 +112,9 @@ $(BUILD)/extracted/dickson.spice: $(BUILD)/layout/dickson.gds $(BUILD)/lvs/dicks
 	signoff extract signoff/dickson.toml dickson
 
 # Climb rates: the fastest climb_v_per_us of the recovery bench at each corner
-CLIMB_TT ?= 0.72
-CLIMB_SS ?= 0.55
-CLIMB_FF ?= 0.98
+CLIMB_TT ?= 0.89
+CLIMB_SS ?= 0.56
+CLIMB_FF ?= 1.01
 
 climb: $(BUILD)/spice/pg_detector.spice corners
 	$(call review_deck,pg_detector_climb,climb_tt,tt,'.temp 27' '.param code=8 rate=$(CLIMB_TT)')

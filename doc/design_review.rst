@@ -3,7 +3,8 @@ Design review
 
 Before any circuit of siccoldstart was designed, concrete cases were worked
 through its plan at the worst corner. A second reading of the
-plan and the specification added four cases. This page keeps each finding,
+plan and the specification added four cases, and a review of the first
+circuit added findings 9 to 17. This page keeps each finding,
 the fix that the design carries, and the run that covers it. Figures come from
 the schematic unless a row says otherwise, and each names the run that made it. Figures from ``signoff run`` are those of the run in ``.ci/run``.
 
@@ -184,7 +185,11 @@ Second reading
 Review of the first circuit
 ---------------------------
 
-Only the findings on the Dickson chain are kept here so far.
+The first circuit was read as netlists and results, with disturbance runs at
+tt. Findings 9 to 13 concern the drawn Dickson chain, 14 and 15 the corners,
+and 16 and 17 the power-good detector. Every figure in the last column from
+``signoff run`` simulates the extracted chain with the other blocks as
+schematics, in the run of ``.ci/run`` at the commit that carries this page.
 
 .. list-table::
    :header-rows: 1
@@ -212,8 +217,11 @@ Only the findings on the Dickson chain are kept here so far.
      - high
      - tests/faults/well_tie_cathode.patch moves every strap of
        layout/dickson.tcl too, and its build redraws the chain.
-     - input_power 96.8 uW against 28.5 uW at tt, 0.80 V, 1 uA, extracted
-       chain, regulation bench on a patched copy.
+     - Fault well_tie_cathode_power is caught in ``signoff run``:
+       input_power 98.8 uW against the 60 uW limit (28.5 uW without the
+       fault) at tt, 0.80 V, 1 uA, extracted chain. The cold start under the
+       same patch takes 33.1 us against 11.1 us, so
+       well_tie_cathode_start stays a listed miss.
    * - 11
      - MIMs of opposite phases were planned 0.84 um apart.
      - All 21 stage gaps in both DRC decks.
@@ -231,5 +239,66 @@ Only the findings on the Dickson chain are kept here so far.
      - ss 0 C 0.70 V with low capacitors, 3.0 pF a stage.
      - medium
      - The project corner ss_caplow runs pump_current.
-     - 3.57 uA at ss_caplow on the extracted chain (117 % margin), see
-       doc/notes/dickson-layout.md.
+     - pump_current 3.57 uA at ss_caplow on the extracted chain (117 %
+       over 1.65 uA) in ``signoff run signoff/dickson.toml``. ``make
+       sizing`` on the extraction: Cs 82.9 fF at ss and 82.1 fF at
+       ss_caplow against the schematic's 77.4 fF, and the equation gives
+       the 22 stages 2.72 uA (65 % margin) at ss and 2.12 uA (28 %) at
+       ss_caplow. See doc/notes/dickson-layout.md.
+   * - 14
+     - Both trim ranges sat at their ends.
+     - ftrim took its last code (7) at ss. The 20 mismatch seeds used
+       pgtrim codes 1 to 7 at ss and 8 to 14 at ff.
+     - medium
+     - The ring's bias diode is 0.82 of the n starve width (was 0.94), so
+       the corners take ftrim 1, 3 and 5 (ff, tt, ss). The pgtrim step is
+       25 mV and code 8 sits 12 mV lower. pg_trim runs 20 fixed seeds at ss
+       and ff as the project rows pg_rise_mismatch_extremes and
+       pg_trim_code_spare.
+     - ``signoff run``: the seeds take pgtrim codes 3 to 13 over ss and ff,
+       and their trimmed threshold is 1.687 to 1.712 V. osc_trim trims to
+       9.82 to 10.33 MHz. doc/notes/ring_osc-trim-centre.md and
+       doc/notes/pg_detector-design.md.
+   * - 15
+     - regulation_min is set by the first microseconds of the bench, not by
+       the regulation cycles.
+     - ff 70 C, 1.00 V, 1 uA: vout fell to 1.499 V while the ring started.
+       The crossings later showed the cause: the bench started the ring
+       on its balanced operating point, where a transient can stay (ff 0 C
+       1.00 V ran 200 us without a clock).
+     - low
+     - regulation holds one ring node low in the operating point, so the
+       ring starts at once, and prints the window over whole cycles
+       (vout_cycle_min_v, vout_cycle_max_v) beside the rows' figures.
+     - ``signoff run``: regulation_min 1.523 V at ff 1.00 V 1 uA, with the
+       cycles between 1.523 and 1.774 V. The ff 0 C 1.00 V case is kept as
+       the project rows regulation_ff_cold_min and regulation_ff_cold_max
+       (1.599 and 1.798 V). doc/notes/regulation-ring-equilibrium.md.
+   * - 16
+     - After the storage is pulled down while the input stays, the macro
+       locked up with a false power-good.
+     - tt 27 C, 0.80 V, 1 uA: vout pulled to 0 V through 100 ohm for 2 us
+       and released. pg rose with vout at 0.75 V and the ring stayed
+       stopped for the whole record.
+     - high
+     - A hold stage in the detector keeps pg and the comparator output low
+       and ties the sense node to the comparator's foot until vout is
+       high enough for the comparator to decide. A wide diode drains pg
+       into a collapsed vout. The stage draws about 11 nA.
+     - Project rows recovery_pg_valid and recovery_time in ``signoff run``:
+       vout at the first pg edge after the release is 1.764, 1.773 and
+       1.698 V, 4.5, 16.0 and 2.5 us after it (tt, ss, ff).
+       doc/notes/pg_detector-recovery.md.
+   * - 17
+     - A fast climb of vout made pg assert early.
+     - tt 27 C, 0.80 V, charged stage nodes, about 0.6 V/us: pg followed
+       vout from 0.86 V.
+     - high
+     - The hold stage of finding 16, with 0.15 pF from vout to its hold
+       node so it holds on a fast climb before its bias has any current.
+     - ``make climb`` (detector alone, 27 C codes) at the fastest climb
+       that the recovery bench measured on the extracted chain (0.89, 0.56
+       and 1.01 V/us at tt, ss and ff): pg first asserts at 1.930, 1.967,
+       1.801 and 1.862 V (tt, ss 0 C, ff 70 C, ff 0 C) and stays below
+       20 mV before that. After a collapse it asserts at 1.774, 1.847,
+       1.673 and 1.708 V. doc/notes/pg_detector-recovery.md.

@@ -34,45 +34,54 @@ make test
 
 ## Results
 
-Every figure below comes from the schematic (leaf cells netlisted from xschem with junction areas, the top level with its estimated wire and well loads). They were measured by `signoff run signoff/siccoldstart.toml` in `.ci/run`; the worst corner is given. Corners are tt (27 C, 0.80 V), ss (0 C, 0.70 V, high resistance and capacitance) and ff (70 C, 1.00 V, low resistance and capacitance), each with the input and load that the row names. The Dickson chain is not drawn yet, so the rows that ask for the extracted pump are met on the schematic only.
+The figures below were measured by `.ci/run` at the commit that carries this page: `signoff run signoff/siccoldstart.toml` for the whole circuit and `signoff run signoff/dickson.toml` for the drawn chain. The source column says what was simulated. "Extracted chain" means the capacitance extraction of the drawn Dickson chain with the other blocks as schematics (leaf cells netlisted from xschem with junction areas, the top level with the estimated wire loads of the blocks that are not drawn). "Schematic" means the row's own blocks as schematics, none of them drawn. Corners are tt (27 C, 0.80 V), ss (0 C, 0.70 V, high resistance and capacitance) and ff (70 C, 1.00 V, low resistance and capacitance), each with the input and load that the row names. The worst corner is given.
 
-| row | limit | worst figure | corner | met |
+| row | limit | worst figure | corner | source | met |
+|---|---|---|---|---|---|
+| coldstart_typical | pg within 300 us of a step to 0.70 V | 11.1 us | tt | extracted chain | yes |
+| coldstart | pg within 300 us, every corner | 24.5 us | ss | extracted chain | yes |
+| oscillator_start | first full pump clock within 20 us | 1.00 us | ss | extracted chain | yes |
+| regulation_min | vout at least 1.40 V, 0.70 and 1.00 V, 0 and 1 uA | 1.523 V | ff, 1.00 V, 1 uA | extracted chain | yes |
+| regulation_max | vout at most 1.95 V, same cases | 1.854 V | ss, 1.00 V, no load | extracted chain | yes |
+| input_power | at most 60 uW at 0.80 V, 1 uA | 28.5 uW | tt | extracted chain | yes |
+| pg_rise_trimmed | 1.70 V +/- 50 mV after trim at 27 C | 1.688 to 1.703 V | ff, ss | schematic | yes |
+| pg_rise_mismatch | same, 20 mismatch seeds | 1.688 to 1.712 V | tt | schematic | yes |
+| pg_rise_temperature | 1.50 to 1.85 V at 0 and 70 C | 1.669 to 1.726 V | ff 70 C, ss 0 C | schematic | yes |
+| oscillator_trimmed | 9 to 11 MHz after trim at 27 C, 0.80 V | 9.82 to 10.33 MHz | ff, tt | schematic | yes |
+| oscillator_floor | at least 2 MHz with the 27 C code | 6.94 MHz | ss | schematic | yes |
+| pump_current (signoff/dickson.toml) | at least 1.65 uA into 1.85 V from 0.70 V | 3.57 uA | ss_caplow | extracted chain | yes |
+| counter_match | within one count | not built | | | listed in signoff/pending |
+| model_agreement | within 15 % | not built | | | listed in signoff/pending |
+| logic and flow rows | | not built | | | listed in signoff/pending |
+| coldstart_0v55 (stretch) | pg within 300 us from 0.55 V | no pg, vout 1.4 mV when the start stalls | tt | extracted chain | no |
+| coldstart_fast (stretch) | pg within 80 us | 24.5 us | ss | extracted chain | yes |
+
+pump_current is 5.18, 4.02 and 5.70 uA at tt, ss and ff, and 3.57 uA at the project corner ss_caplow (ss, 0 C, 0.70 V, low resistance and capacitance), where a stage capacitor is smallest. The chain also passes DRC, LVS and extraction in the same run, and its layout fault is caught by LVS.
+
+Untrimmed figures, reported without a limit (schematic): the rising threshold is 1.635 V (ff), 1.702 V (tt) and 1.777 V (ss) at code 8, with 20 seeds at tt giving 1.578 to 1.826 V as mean and 3 sigma; the oscillator runs at 12.34 MHz (ff), 11.00 MHz (tt) and 9.37 MHz (ss) at code 4, 27 C and 0.80 V.
+
+The project adds rows of its own for cases that the design reviews found:
+
+| row | limit | worst figure | corner | source |
 |---|---|---|---|---|
-| coldstart_typical | pg within 300 us of a step to 0.70 V | 11.0 us | tt | yes |
-| coldstart | pg within 300 us, every corner | 24.2 us | ss | yes, schematic |
-| oscillator_start | first full pump clock within 20 us | 1.00 us | ss | yes |
-| regulation_min | vout at least 1.40 V, 0.70 and 1.00 V, 0 and 1 uA | 1.499 V | ff, 1.00 V, 1 uA | yes, schematic |
-| regulation_max | vout at most 1.95 V, same cases | 1.855 V | ss, 1.00 V, no load | yes, schematic |
-| input_power | at most 60 uW at 0.80 V, 1 uA | 28.3 uW | tt | yes |
-| pg_rise_trimmed | 1.70 V +/- 50 mV after trim at 27 C | 1.693 to 1.710 V | tt, ss, ff | yes |
-| pg_rise_mismatch | same, 20 mismatch seeds | 1.6895 to 1.7092 V | tt | yes |
-| pg_rise_temperature | 1.50 to 1.85 V at 0 and 70 C | 1.674 to 1.731 V | tt 70 C, ss 0 C | yes |
-| oscillator_trimmed | 9 to 11 MHz after trim at 27 C, 0.80 V | 9.85 to 10.09 MHz | ff, tt | yes |
-| oscillator_floor | at least 2 MHz with the 27 C code | 6.99 MHz | ss | yes |
-| counter_match | within one count | not built | | listed in signoff/pending |
-| model_agreement | within 15 % | not built | | listed in signoff/pending |
-| logic and flow rows | | not built | | listed in signoff/pending |
-| coldstart_0v55 (stretch) | pg within 300 us from 0.55 V | no pg in 320 us | tt | no |
-| coldstart_fast (stretch) | pg within 80 us | 24.2 us | ss | yes |
+| startup_pg_valid | vout at the first pg edge at least 1.50 V | 1.700 V | ff | extracted chain |
+| startup_holds | vout at least 1.40 V over 20 us after pg | 1.526 V | ff | extracted chain |
+| regulation_tester_max | vout at most 1.95 V with the tester clock running, 1.00 V, no load | 1.868 V | ss | extracted chain |
+| monitor_clock_pg | clk_out at 9 to 11 MHz in test mode while pg is high | 10.33 MHz | tt | extracted chain |
+| recovery_pg_valid | vout at the first pg edge after vout is pulled to 0 V and released, at least 1.50 V | 1.698 V | ff | extracted chain |
+| recovery_time | that pg edge within 300 us of the release | 16.0 us | ss | extracted chain |
+| pg_rise_mismatch_extremes | 1.65 to 1.75 V after trim, 20 seeds at ss and ff | 1.687 to 1.712 V | ff | schematic |
+| pg_trim_code_spare | pgtrim codes 1 to 14 over those seeds | codes 3 to 13 | ss, ff | schematic |
+| regulation_ff_cold_min | vout at least 1.40 V at ff 0 C, 1.00 V, no load | 1.599 V | ff 0 C | extracted chain |
+| regulation_ff_cold_max | vout at most 1.95 V, same case | 1.798 V | ff 0 C | extracted chain |
 
-Untrimmed figures, reported without a limit: the rising threshold is 1.647 V (ff), 1.713 V (tt) and 1.789 V (ss) at code 8, with 20 seeds at tt spreading from 1.639 to 1.774 V (1.589 to 1.839 V as mean and 3 sigma); the oscillator runs at 11.38 MHz (ff), 10.09 MHz (tt) and 8.57 MHz (ss) at code 4, 27 C and 0.80 V.
+Trim codes found at 27 C by the benches (ftrim, pgtrim): tt 3 and 8, ss 5 and 5, ff 1 and 10. Each leaves a code to spare at both ends.
 
-The project adds rows of its own for cases that the review of the plan found:
+Over whole regulation cycles, apart from the bench's start (vout_cycle_min_v and vout_cycle_max_v), vout stays between 1.566 and 1.774 V at tt with 1 uA and between 1.523 and 1.854 V over every corner, input and load (extracted chain). The input power is 28.5 uW at 0.80 V with 1 uA.
 
-| row | limit | worst figure | corner |
-|---|---|---|---|
-| startup_pg_valid | vout at the first pg edge at least 1.50 V | 1.687 V | ff |
-| startup_holds | vout at least 1.40 V over 20 us after pg | 1.562 V | ff |
-| regulation_tester_max | vout at most 1.95 V with the tester clock running, 1.00 V, no load | 1.854 V | ss |
-| monitor_clock_pg | clk_out at 9 to 11 MHz in test mode while pg is high | 10.09 MHz | tt |
+A few of the plan's internal budgets are missed while every row above is met. At ss 0 C 0.70 V the phase non-overlap is 19.8 ns (budget 8 ns), the diode conduction window is 72.4 % of the half period (budget 75 %) and a phase takes 74 ns from 10 % to 90 % of its swing under load (`make sizing`, extracted chain). The power-good hysteresis is 33 to 44 mV at ss (budget 50 to 80 mV, pg_trim). The drawn chain takes 0.056 mm2 against the plan's estimate of 0.05 mm2. The notes in doc/notes/ give the cause of each.
 
-Trim codes found at 27 C by the benches (ftrim, pgtrim): tt 4 and 7, ss 7 and 4, ff 2 and 11.
-
-In regulation at tt, vout stays between 1.570 and 1.802 V over the four cases of input and load, and the input power is 28.3 uW at 0.80 V with 1 uA.
-
-A few of the plan's internal budgets are missed while every row above is met. At ss 0 C 0.70 V the phase non-overlap is 19.7 ns (budget 8 ns), the diode conduction window is 72.5 % of the half period (budget 75 %) and a phase takes 73 ns from 10 % to 90 % of its swing under load (`make sizing`). The power-good hysteresis is 34 to 38 mV at ss (budget 50 to 80 mV, pg_trim). The notes in doc/notes/ give the cause of each.
-
-What is not met or not built yet is listed in signoff/pending, which `.ci/run` prints. The whole of `.ci/run` took 18 minutes on 8 cores.
+What is not met or not built yet is listed in signoff/pending, which `.ci/run` prints. Regulation from empty stage nodes with a late input (ss, 1 uA) dips below 1.40 V and is listed there with its figure. The whole of `.ci/run` took 18 minutes on 8 cores.
 
 ## Blocks
 
@@ -82,11 +91,17 @@ What is not met or not built yet is listed in signoff/pending, which `.ci/run` p
 | test_mux | xschem | xschem/test_mux.sch |
 | level_shifter | xschem | xschem/level_shifter.sch |
 | clock_driver | xschem | xschem/clock_driver.sch |
-| dickson | xschem | xschem/dickson.sch |
+| dickson | xschem, Magic Tcl layout | xschem/dickson.sch, layout/dickson.tcl |
 | pg_detector | xschem | xschem/pg_detector.sch |
 | coldstart (top level) | SPICE | spice/coldstart.spice |
 
-Sheets under xschem/ that say so are generated by the script of the same name in xschem/generate/. Edit the script and run `make netlists`, which types the sheet out again. The top level is written by hand and carries the pre-layout wire and well loads, estimated from the kit's extraction coefficients.
+Sheets under xschem/ that say so are generated by the script of the same name in xschem/generate/. Edit the script and run `make netlists`, which types the sheet out again. The top level is written by hand and carries the pre-layout wire and well loads of the blocks that are not drawn, estimated from the kit's extraction coefficients.
+
+The Dickson chain is drawn by layout/dickson.tcl, which Magic runs in batch from `make layout` (build/layout/dickson.gds). `make lvs` writes the netlist that LVS compares, without the schematic's deep n-well diodes, which Magic extracts as capacitance. signoff/dickson.toml signs the chain off on its own (DRC, LVS, capacitance extraction and pump_current), and the whole-circuit benches of signoff/siccoldstart.toml simulate its extraction in place of the schematic. The drawing is 722 x 78 um (56,113 um2), two thirds of it MIM capacitor. `make picture` draws the figure below from the GDS.
+
+![Dickson chain layout, vin on the left, ph1 bus along the top](doc/dickson_layout.png)
+
+doc/notes/dickson-layout.md gives the drawn structure and the extracted capacitance.
 
 ## Ports
 
@@ -108,10 +123,13 @@ Sheets under xschem/ that say so are generated by the script of the same name in
 
 | bench | what it runs |
 |---|---|
-| startup | trims both codes at 27 C at its process corner, then steps the source from 0 V to the corner's input in 1 us and runs until 20 us after pg |
-| regulation | trims, then starts with vin present, vout at 1.60 V and the stage nodes on a staircase, and runs until three pg rises |
+| startup | trims both codes at 27 C at its process corner, then steps the source from 0 V to the corner's input in 1 us and runs until 20 us after pg. A start whose vout rises less than 1 mV over 200 cycles of 10 MHz ends there and prints vout_end_v and t_stall_us but no t_pg_us |
+| regulation | trims, then starts with vin present, vout at 1.60 V and the stage nodes on a staircase, and runs until three pg rises. It prints the lowest and highest vout over the whole record, which the rows judge, and over whole regulation cycles (vout_cycle_min_v, vout_cycle_max_v) |
 | regulation_tester | as regulation, with test_en and test_ext high and a 10 MHz tester clock |
 | osc_trim | searches ftrim at 27 C and 0.80 V, then measures the trimmed and untrimmed frequency at the run's conditions |
 | pg_trim | searches pgtrim at 27 C on a slow vout triangle, then measures the thresholds at the run's temperature |
+| regulation_monitor | as regulation in test mode with the ring on clk_out, and reads clk_out while pg is high |
+| recovery | trims, starts in regulation, pulls vout to 0 V through 100 ohm for 2 us after the first pg edge, and runs until the first pg edge with vout above 1.50 V after the release |
+| pump (signoff/dickson.toml) | the extracted chain driven by the clock driver from a 6 MHz clock, vout held at 1.85 V, current averaged over whole cycles once the stage nodes have settled |
 
-Design-review runs, outside CI: `make welltie`, `make testmode` and `make sizing`. Their results are kept in doc/design_review.rst. `make crossings` runs the block benches at the corner crossings of review/crossings.toml, with results in doc/notes/corner-crossings.md.
+Design-review runs, outside CI: `make welltie`, `make testmode`, `make sizing` (on the extracted chain at ss and ss_caplow), `make climb` (the detector on the chain's fastest climbs) and `make crossings` (each block's shortest bench at the corner crossings, from review/crossings.toml). Their results are kept in doc/design_review.rst and doc/notes/. `make crossings` runs the block benches at the corner crossings of review/crossings.toml, with results in doc/notes/corner-crossings.md.

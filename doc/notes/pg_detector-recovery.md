@@ -62,3 +62,5 @@ On the climbs after a collapse the highest pg is the charge that MND has not yet
 |---|---|
 | `signoff sim signoff/siccoldstart.toml startup --corner ss` (0.70 V) | t_pg_us 24.4, t_clk_us 1.00, vout_at_pg_v 1.766, vout_after_pg_min_v 1.595 |
 | `signoff sim signoff/siccoldstart.toml regulation --corner ff` | vout_min_v 1.498 to 1.570, vout_max_v 1.732 to 1.762 over 0.70 and 1.00 V with 0 and 1 uA, pin_uw 55.5 at 1.00 V and 1 uA |
+
+The recovery bench on the extracted chain (`.ci/run`, `signoff run`) measured faster climbs than on the schematic: 0.89, 0.56 and 1.01 V/us at tt, ss and ff. `make climb` was run again with those rates (detector alone, schematic). pg first asserts on the fastest climb from 0 V at 1.930, 1.967, 1.801 and 1.862 V (tt 27 C, ss 0 C, ff 70 C, ff 0 C), with at most 20 mV on pg before vout reaches 1.5 V, and after a collapse at 1.774, 1.847, 1.673 and 1.708 V.

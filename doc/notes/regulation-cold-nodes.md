@@ -12,9 +12,10 @@ The regulation rows start with vin present, the ring running and the stage nodes
 
 | case | lowest vout | limit (regulation_min) | highest vout | limit (regulation_max) | result |
 |---|---|---|---|---|---|
-| ss 0 C 0.70 V, 1 uA | 1.1954 V | 1.40 V | 1.7672 V | 1.95 V | missed |
+| ss 0 C 0.70 V, 1 uA, schematic chain, former detector | 1.1954 V | 1.40 V | 1.7672 V | 1.95 V | missed |
+| ss 0 C 0.70 V, 1 uA, extracted chain | 1.1939 V | 1.40 V | 1.7829 V | 1.95 V | missed |
 
-The figures are from the schematic, by the command above at commit acb83b3 (ftrim 5, pgtrim 4). After the dip the macro regulates normally, with seven pg rises in the record. The case is not a project row, because it misses regulation_min, and it stays listed in signoff/pending with its figure.
+The first row is from the schematic, by the command above at commit acb83b3 (ftrim 5, pgtrim 4). The second is the same command with the extracted chain, the detector's hold stage and the 25 mV trim step (ftrim 5, pgtrim 5), where the cycles after the dip stay between 1.595 and 1.783 V. After the dip the macro regulates normally, with seven pg rises in the record. The case is not a project row, because it misses regulation_min, and it stays listed in signoff/pending with its figure.
 
 ## Cause
 
