@@ -72,7 +72,7 @@ clean:
 # Main bench and tests
 .PHONY: startup test
 
-startup: netlists
+startup: netlists layout lvs
 	signoff sim signoff/siccoldstart.toml startup --corner tt --at vdd=0.70
 
 test: netlists corners

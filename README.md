@@ -16,7 +16,7 @@ The ring oscillator clocks a 22-stage Dickson pump of diode-connected low-thresh
 
 ## Getting started
 
-You need the tools below on PATH, and the sky130A PDK under `$PDK_ROOT` (default /opt/pdk). The two commands below do all the set-up on a fresh machine. The first runs the cold start at the typical corner and prints `t_pg_us`, the second runs the tests:
+You need the tools below on PATH, and the sky130A PDK under `$PDK_ROOT` (default /opt/pdk). The two commands below do all the set-up on a fresh machine. The first draws the Dickson chain and runs the cold start at the typical corner (0.70 V) in about three minutes, printing `t_pg_us`. The second runs the tests:
 
 ```
 make startup
@@ -28,6 +28,8 @@ make test
 | signoff | the project's sign-off; required. Only a last line of `SIGNOFF PASS` is signed off |
 | ngspice 45 with libngspice | every simulation |
 | xschem | netlisting of the leaf cells |
+| Magic | drawing and extracting the Dickson chain (`make layout`) |
+| KLayout Python module (`$PYTHON_EXE`) | the layout picture (`make picture`), outside CI |
 | Python 3 with NumPy, pytest | benches and their tests |
 
 `.ci/run` builds everything from source, runs the tests and then `signoff run` on each configuration in signoff/, and prints signoff/pending.
