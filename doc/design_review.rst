@@ -302,3 +302,53 @@ schematics, in the run of ``.ci/run`` at the commit that carries this page.
        1.801 and 1.862 V (tt, ss 0 C, ff 70 C, ff 0 C) and stays below
        20 mV before that. After a collapse it asserts at 1.774, 1.847,
        1.673 and 1.708 V. doc/notes/pg_detector-recovery.md.
+
+Corner crossings
+----------------
+
+Each block's shortest bench ran once at the crossings that the
+specification's ranges allow, from review/crossings.toml with ``make
+crossings`` (outside CI) at commit 305a3dc, with the extracted chain and the
+detector and ring of findings 14 and 16. Every row is judged against the
+specification's own limit. ss_cold is ss at 0 C and 0.70 V, ff_hot_low ff at
+70 C and 0.70 V, ff_cold_high ff at 0 C and 1.00 V with no load, tt_cold and
+tt_hot tt at 0 C and 70 C, and ss_rclow and ff_rchigh the transistor corners
+with resistors and capacitors at the opposite corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 30 48
+
+   * - block
+     - cases
+     - result
+   * - ring_osc, test_mux (osc_trim)
+     - all seven
+     - met: trimmed 9.82 to 10.33 MHz with codes 1 to 5, and 6.94 MHz
+       (ss_cold) to 12.22 MHz (ff_hot_low) at the case with the 27 C code
+   * - pg_detector (pg_trim)
+     - all seven
+     - met: trimmed rising threshold 1.688 to 1.712 V, and 1.669 to
+       1.734 V at 0 C and 70 C
+   * - level_shifter, test_mux (testmode)
+     - all seven
+     - works: clk_out follows the 100 ns ring clock in test mode at every
+       case; no specification row judges the block alone
+   * - clock_driver, dickson (regulation, 0.70 V, 1 uA)
+     - ss_cold, ff_hot_low, ss_rclow
+     - met: vout 1.525 to 1.791 V
+   * - clock_driver, dickson (regulation, 0.80 V, 1 uA)
+     - tt_cold, tt_hot
+     - met: vout 1.543 to 1.794 V
+   * - clock_driver, dickson (regulation, 1.00 V, no load)
+     - ff_cold_high, ff_rchigh
+     - met: vout 1.570 to 1.816 V. ff_cold_high first missed with 0.833 V
+       because the ring never left its balanced operating point in the
+       bench (finding 15); it is kept as the project rows
+       regulation_ff_cold_min and regulation_ff_cold_max
+   * - whole circuit (regulation from empty stage nodes, input from 1 us)
+     - ss, 0.70 V, 1 uA
+     - missed: vout dips to 1.194 V against 1.40 V while the ring starts
+       and the empty chain fills, then regulates between 1.595 and
+       1.783 V. Listed in signoff/pending, see
+       doc/notes/regulation-cold-nodes.md

@@ -88,3 +88,7 @@ The limits are 1.40 V (regulation_min) and 1.95 V (regulation_max) over the whol
 In the first run ff_cold_high missed regulation_min with 0.833 V. The ring never started from the bench's operating point, so vout sagged for the whole 200 us with no pg edge. doc/notes/regulation-ring-equilibrium.md gives the cause and the bench change. The case is now the project rows regulation_ff_cold_min and regulation_ff_cold_max at ff, 0 C, 1.00 V and no load, and every regulation row still holds at tt, ss and ff with the change (lowest 1.5613 V at ff 1.00 V 1 uA, highest 1.8552 V at ss 1.00 V no load, regulation_tester_max 1.8539 V at ss).
 
 Regulation from empty stage nodes with a late input at ss is a separate case, recorded in doc/notes/regulation-cold-nodes.md.
+
+## Rerun with the extracted chain
+
+`make crossings` ran again at commit 305a3dc, after the chain was drawn and the detector's hold stage and 25 mV trim step were added. The regulation runs simulate the extracted chain. Every case was met: osc_trim gave the figures above, pg_trim a trimmed rising threshold of 1.688 to 1.712 V and 1.669 to 1.734 V at 0 C and 70 C, testmode the same 100 ns clk_out at every case, and regulation a lowest vout of 1.525 V (ff_hot_low) and a highest of 1.816 V (ff_rchigh). doc/design_review.rst carries the summary.
