@@ -65,9 +65,9 @@ Review of the plan
      - startup and regulation search both codes at 27 C at their own
        process corner first, as production does, and print them.
      - startup and regulation print ftrim_code and pgtrim_code at every
-       corner in ``signoff run``: ftrim 4, 7 and 2 and pgtrim 7, 4 and 11 at
+       corner in ``signoff run``: ftrim 3, 5 and 1 and pgtrim 8, 5 and 10 at
        tt, ss and ff. The cold start at ss 0 C 0.70 V asserts pg after
-       24.2 us.
+       24.5 us (extracted chain).
    * - 4
      - The regulation window's floor stacked up below 1.40 V at ff 70 C.
      - 1.65 V trimmed edge, 120 mV drift, 120 mV hysteresis, 35 mV restart
@@ -76,10 +76,11 @@ Review of the plan
      - Hysteresis of 50 to 80 mV, a temperature-compensated trip with at
        most 60 mV drift, restart within 0.3 us.
      - pg_trim prints vth_fall_v and hysteresis_mv at every corner and
-       temperature. The falling threshold is at least 1.620 V, and the
-       rising threshold moves by at most 26 mV from 27 C. regulation_min
-       at ff 70 C with 1 uA is 1.499 V. The hysteresis is 34 to 38 mV at
-       ss, below its 50 mV budget, see doc/notes/pg_detector-design.md.
+       temperature. The falling threshold is at least 1.595 V (ff 70 C),
+       and the rising threshold moves by at most 27 mV from 27 C.
+       regulation_min at ff 70 C with 1 uA is 1.523 V (extracted chain).
+       The hysteresis is 37 to 41 mV at ss, below its 50 mV budget, see
+       doc/notes/pg_detector-design.md.
    * - 5
      - A second pump step after the threshold crossing lifts vout above
        1.95 V at ff 1.00 V with no load.
@@ -88,8 +89,9 @@ Review of the plan
      - The clock driver latches pg while the clock is low, lets the transfer
        in progress finish and then holds both phases still for as long as
        pg is high. C stays near 3.4 pF, so one step is small.
-     - regulation_max at ff 70 C, 1.00 V, no load: 1.763 V. The highest
-       figure at any corner is 1.855 V (ss, 1.00 V, no load).
+     - regulation_max at ff 70 C, 1.00 V, no load: 1.786 V. The highest
+       figure at any corner is 1.854 V (ss, 1.00 V, no load), extracted
+       chain.
    * - 6
      - A regulation bench that precharges only the storage hides the droop
        while the chain fills.
@@ -110,14 +112,16 @@ Review of the plan
        non-overlap and the clock frequency measured in the running chain at
        ss 0 C 0.70 V, and Cs from the kit's junction models, the MIM bottom
        plate and the deep n-well.
-     - ``make sizing``: at ss 0 C 0.70 V with the
+     - ``make sizing`` on the schematic chain at ss 0 C 0.70 V with the
        ring on its 27 C code (7), Vt 0.529 V, Cs 77.4 fF, C 3.79 pF, f 6.97 MHz,
        Vphi 0.703 V. The equation asks for N = 20 (2.05 uA at 1.85 V, 24 %
        above 1.65 uA); the chain is built with 22 stages (2.26 uA by the
-       equation, 4.11 uA simulated), see doc/notes/dickson-sizing.md. The
-       non-overlap is 19.7 ns and the conduction window 72.5 % of the half
-       period, which miss their budgets of 8 ns and 75 %, and the phase takes
-       73 ns from 10 % to 90 % of its swing under load.
+       equation, 4.11 uA simulated), see doc/notes/dickson-sizing.md. On the
+       extracted chain the same bench gives Cs 82.9 fF and a 65 % margin at
+       ss and 28 % at ss_caplow (finding 13). The non-overlap is 19.8 ns and
+       the conduction window 72.4 % of the half period on the extracted
+       chain, which miss their budgets of 8 ns and 75 %, and the phase takes
+       74 ns from 10 % to 90 % of its swing under load.
    * - 8
      - A start-up that never asserts pg runs its whole record.
      - About 12 CPU minutes for one run.
@@ -147,7 +151,7 @@ Second reading
        is high. The clock driver still holds the pump on pg.
      - The project's bench regulation_monitor (row monitor_clock_pg) runs
        regulation in test mode and reads clk_out while pg is high:
-       10.09 MHz at tt. The counter is not built yet; its bench must also
+       10.33 MHz at tt. The counter is not built yet; its bench must also
        run with pg high, as signoff/pending says.
    * - 2
      - A false early pg would pass the cold-start row with a short time.
@@ -160,8 +164,8 @@ Second reading
      - A pg edge counts only where pg passes half of vout or of vin,
        whichever is higher, because pg acts through vin-supplied gates; an
        edge below 1.50 V makes t_pg_us wait for a valid one, or print the
-       record length. vout at the first pg edge is 1.687 V at worst
-       (ff).
+       record length. vout at the first pg edge is 1.700 V at worst
+       (ff, extracted chain).
    * - 3
      - With the tester clock the pump could run on after pg.
      - ff 1.00 V, tester clock, no load.
@@ -169,7 +173,7 @@ Second reading
      - The clock driver holds both phases for as long as pg is high,
        whatever the clock source.
      - The project's bench regulation_tester (row regulation_tester_max):
-       1.854 V at worst (ss), with ff at 1.762 V.
+       1.868 V at worst (ss), with ff at 1.808 V (extracted chain).
    * - 4
      - The level shifter was budgeted at 1.62 V only, where its pull-up is
        weakest.
@@ -308,7 +312,7 @@ Corner crossings
 
 Each block's shortest bench ran once at the crossings that the
 specification's ranges allow, from review/crossings.toml with ``make
-crossings`` (outside CI) at commit 305a3dc, with the extracted chain and the
+crossings`` (outside CI) on the circuits of commit be46eb7, with the extracted chain and the
 detector and ring of findings 14 and 16. Every row is judged against the
 specification's own limit. ss_cold is ss at 0 C and 0.70 V, ff_hot_low ff at
 70 C and 0.70 V, ff_cold_high ff at 0 C and 1.00 V with no load, tt_cold and

@@ -81,7 +81,7 @@ Trim codes found at 27 C by the benches (ftrim, pgtrim): tt 3 and 8, ss 5 and 5,
 
 Over whole regulation cycles, apart from the bench's start (vout_cycle_min_v and vout_cycle_max_v), vout stays between 1.566 and 1.774 V at tt with 1 uA and between 1.523 and 1.854 V over every corner, input and load (extracted chain). The input power is 28.5 uW at 0.80 V with 1 uA.
 
-A few of the plan's internal budgets are missed while every row above is met. At ss 0 C 0.70 V the phase non-overlap is 19.8 ns (budget 8 ns), the diode conduction window is 72.4 % of the half period (budget 75 %) and a phase takes 74 ns from 10 % to 90 % of its swing under load (`make sizing`, extracted chain). The power-good hysteresis is 33 to 44 mV at ss (budget 50 to 80 mV, pg_trim). The drawn chain takes 0.056 mm2 against the plan's estimate of 0.05 mm2. The notes in doc/notes/ give the cause of each.
+A few of the plan's internal budgets are missed while every row above is met. At ss 0 C 0.70 V the phase non-overlap is 19.8 ns (budget 8 ns), the diode conduction window is 72.4 % of the half period (budget 75 %) and a phase takes 74 ns from 10 % to 90 % of its swing under load (`make sizing`, extracted chain). The power-good hysteresis is 37 to 41 mV at ss (budget 50 to 80 mV, pg_trim at the process corner; 33 to 44 mV over the 20 seeds). The drawn chain takes 0.056 mm2 against the plan's estimate of 0.05 mm2. The notes in doc/notes/ give the cause of each.
 
 What is not met or not built yet is listed in signoff/pending, which `.ci/run` prints. Regulation from empty stage nodes with a late input (ss, 1 uA) dips below 1.40 V and is listed there with its figure. The whole of `.ci/run` took 18 minutes on 8 cores.
 

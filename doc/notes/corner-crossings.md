@@ -91,4 +91,4 @@ Regulation from empty stage nodes with a late input at ss is a separate case, re
 
 ## Rerun with the extracted chain
 
-`make crossings` ran again at commit 305a3dc, after the chain was drawn and the detector's hold stage and 25 mV trim step were added. The regulation runs simulate the extracted chain. Every case was met: osc_trim gave the figures above, pg_trim a trimmed rising threshold of 1.688 to 1.712 V and 1.669 to 1.734 V at 0 C and 70 C, testmode the same 100 ns clk_out at every case, and regulation a lowest vout of 1.525 V (ff_hot_low) and a highest of 1.816 V (ff_rchigh). doc/design_review.rst carries the summary.
+`make crossings` ran again on the circuits of commit be46eb7, after the chain was drawn and the detector's hold stage and 25 mV trim step were added. The regulation runs simulate the extracted chain. Every case was met: osc_trim gave the figures above, pg_trim a trimmed rising threshold of 1.688 to 1.712 V and 1.669 to 1.734 V at 0 C and 70 C, testmode the same 100 ns clk_out at every case, and regulation a lowest vout of 1.525 V (ff_hot_low) and a highest of 1.816 V (ff_rchigh). doc/design_review.rst carries the summary.
