@@ -42,10 +42,11 @@ def release_time(time, since):
 
 
 def fastest_climb(time, vout, start, stop):
-    """Highest rise of vout over any window of CLIMB_WINDOW between two times, in V/us."""
+    """Highest rise of vout over any window of CLIMB_WINDOW between two times, in V/us,
+    or None when the span is shorter than one window."""
     grid = np.arange(start, stop, CLIMB_WINDOW / 20)
     if len(grid) < 21:
-        return 0.0
+        return None
     level = np.interp(grid, time, vout)
     return float(np.max(level[20:] - level[:-20]) / (CLIMB_WINDOW * 1e6))
 
@@ -99,7 +100,11 @@ def run(corner):
             say(f"pg rose {(rises[0] - release) * 1e6:.2f} us after the release with vout "
                 f"below {VALID_PG_V} V")
     end = valid[0] if valid else time[-1]
-    report("climb_v_per_us", fastest_climb(time, vout, release, end))
+    climb = fastest_climb(time, vout, release, end)
+    if climb is None:
+        say(f"no climb rate: less than {CLIMB_WINDOW * 1e6:g} us from the release to the pg edge")
+    else:
+        report("climb_v_per_us", climb)
     if not valid:
         # Leave the time out, so that the row fails rather than passing on a short record
         say(f"no pg edge with vout above {VALID_PG_V} V within {(time[-1] - release) * 1e6:.1f} us "
