@@ -79,6 +79,18 @@ test: netlists corners
 	python3 -m pytest --version >/dev/null 2>&1 || python3 -m pip install -q pytest
 	python3 -m pytest -q tests
 
+# Datasheet curves from their own runs, outside CI
+CURVES := $(BUILD)/curves
+CURVE_SIM = signoff sim signoff/siccoldstart.toml -j 2
+.PHONY: curves
+
+curves: netlists layout lvs
+	$(CURVE_SIM) startup --corner tt,ss,ff --at vdd=0.70 --out $(CURVES)/startup
+	$(CURVE_SIM) regulation --corner tt --at vdd=0.80 --at iload=1e-6 --out $(CURVES)/regulation
+	$(CURVE_SIM) osc_trim --corner tt,ss,ff --out $(CURVES)/osc_trim
+	$(CURVE_SIM) pg_trim --corner tt,ss,ff --at temp=0,27,70 --samples 0 --out $(CURVES)/pg_trim
+	python3 scripts/curves.py $(CURVES) doc
+
 # Design-review runs, outside CI
 REVIEW := $(BUILD)/review
 .PHONY: review welltie testmode sizing climb

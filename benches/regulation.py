@@ -5,7 +5,7 @@ import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "scripts"))
 
-from bench import main, report, say, set_temp
+from bench import main, report, save_waves, say, set_temp
 from circuit import STEP_RISE, STEP_START, apply_codes, deck, regulation_start, trim
 from measure import MeasureError, average, crossings, frequency
 
@@ -47,6 +47,7 @@ def run(corner, mode="field"):
     vout = session.vector("vout")
     current = -session.vector("vteg#branch")
     say(f"simulated to {time[-1] * 1e6:.1f} us, {len(rises)} pg rises")
+    save_waves(corner, "regulation", time, vin=vin, vout=vout, pg=session.vector("pg"))
     report("vout_min_v", vout.min())
     report("vout_max_v", vout.max())
     report("pg_rises", len(rises))

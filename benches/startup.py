@@ -7,7 +7,7 @@ import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "scripts"))
 
-from bench import OSC_TARGET_HZ, main, report, say, set_temp
+from bench import OSC_TARGET_HZ, main, report, save_waves, say, set_temp
 from circuit import (STEP_RISE, STEP_START, VALID_PG_V, apply_codes, deck, pg_level, trim,
                      valid_rises)
 from measure import MeasureError, crossings, first_full_cycle, stall_start, value_at
@@ -59,6 +59,7 @@ def run(corner):
     pg = session.vector("pg")
     phase = session.vector("xcs.ph2")
     say(f"simulated to {time[-1] * 1e6:.1f} us")
+    save_waves(corner, "startup", time, vin=vin, vout=vout, pg=pg)
 
     # First full-swing pump clock
     try:

@@ -5,6 +5,8 @@ import pathlib
 import re
 import sys
 
+import numpy as np
+
 from measure import MeasureError, bits, crossings, nearest_code, settled_frequency, value_at
 from ngspice import Session, SimulationError
 
@@ -279,6 +281,13 @@ def pg_search(session, top_time, end_time):
         estimate = {code: value - lag for code, value in coarse.items()}
         estimate.update(found)
     return nearest_code(found, PG_TARGET_V), found
+
+
+def save_waves(corner, name, time, points=4000, **vectors):
+    """Keep a thinned copy of a run's main vectors in its folder, for the datasheet curves."""
+    grid = np.linspace(time[0], time[-1], points)
+    thinned = {key: np.interp(grid, time, value) for key, value in vectors.items()}
+    np.savez_compressed(corner.dir / f"{name}_waves.npz", time=grid, **thinned)
 
 
 def main(body):
