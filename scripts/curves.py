@@ -80,7 +80,7 @@ def coldstart(runs, out):
 
 def regulation(runs, out):
     figure, axes = plt.subplots(figsize=SIZE)
-    folder = run_folder(runs, "regulation", "tt", "_vdd_0.8_iload_1e-06")
+    folder = run_folder(runs, "regulation", "tt", "_iload_1e-06_vdd_0.8")
     data = waves(folder, "regulation")
     found = figures(folder)
     axes.plot(data["time"] * 1e6, data["vout"], color=COLOURS["tt"], label="vout")
