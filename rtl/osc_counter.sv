@@ -24,95 +24,102 @@ module osc_counter #(
   state_t           state;
   logic             start_last;
   logic [7:0]       remaining;
-  logic             gate;
-  logic             seen_busy;
+  logic [1:0]       phase;
 
-  logic             gate_meta;
-  logic             gate_sync;
-  logic             gate_last;
+  logic [1:0]       phase_meta;
+  logic [1:0]       phase_sync;
+  logic [1:0]       phase_seen;
   logic [WIDTH-1:0] count;
 
-  logic             busy_meta;
-  logic             busy_sync;
+  logic [1:0]       echo_meta;
+  logic [1:0]       echo_sync;
 
-  // Window in tclk cycles: gate is high for exactly window cycles, 0 meaning 256
+  // The window is a Gray phase (00, 01, 11, 10) that steps once as it opens and once as it
+  // closes, so the gate is the parity of the phase. The clk_out side echoes the phase it has
+  // seen, and the closed phase coming back means the count has stopped. A level that the
+  // clk_out side must catch high would be lost in a window shorter than one clk_out period.
   always_ff @(posedge tclk or negedge rst_n) begin
     if (!rst_n) begin
       state      <= IDLE;
       start_last <= 1'b0;
       remaining  <= '0;
-      gate       <= 1'b0;
-      seen_busy  <= 1'b0;
+      phase      <= 2'b00;
       code       <= '0;
       ready      <= 1'b0;
     end else begin
       start_last <= start;
 
-      // A start is taken only between measurements
-      if (state == IDLE && start && !start_last && test_en) begin
-        state     <= OPEN;
-        remaining <= window - 8'd1;
-        gate      <= 1'b1;
-        seen_busy <= 1'b0;
-        ready     <= 1'b0;
-      end else begin
-        if (busy_sync) seen_busy <= 1'b1;
-
-        case (state)
-          OPEN: begin
-            if (remaining == 8'd0) begin
-              gate  <= 1'b0;
-              state <= DRAIN;
-            end else begin
-              remaining <= remaining - 8'd1;
-            end
+      case (state)
+        // Take a start only between measurements; window 0 gives 256 cycles
+        IDLE: begin
+          if (start && !start_last && test_en) begin
+            state     <= OPEN;
+            remaining <= window - 8'd1;
+            phase[0]  <= ~phase[0];
+            ready     <= 1'b0;
           end
+        end
 
-          // Capture once the clk_out side has seen the gate close. The count then
-          // stopped at least one tclk cycle earlier, so every bit is settled.
-          DRAIN: begin
-            if (seen_busy && !busy_sync) begin
-              code  <= count;
-              ready <= 1'b1;
-              state <= IDLE;
-            end
+        // Close after exactly window cycles
+        OPEN: begin
+          if (remaining == 8'd0) begin
+            phase[1] <= ~phase[1];
+            state    <= DRAIN;
+          end else begin
+            remaining <= remaining - 8'd1;
           end
+        end
 
-          default: state <= IDLE;
-        endcase
+        // Take the count once the clk_out side has seen the window close. The count then
+        // stopped at least one tclk cycle earlier, so every bit is settled.
+        DRAIN: begin
+          if (echo_sync == phase) begin
+            code  <= count;
+            ready <= 1'b1;
+            state <= IDLE;
+          end
+        end
+
+        default: state <= IDLE;
+      endcase
+    end
+  end
+
+  // Phase into the clk_out domain. A phase step that lands in phase_meta's aperture can be
+  // taken one clk_out edge late, at the opening as at the close, so the code may miss or
+  // gain one count against the edges inside the tclk window.
+  always_ff @(posedge clk_out or negedge rst_n) begin
+    if (!rst_n) begin
+      phase_meta <= 2'b00;
+      phase_sync <= 2'b00;
+      phase_seen <= 2'b00;
+      count      <= '0;
+    end else begin
+      phase_meta <= phase;
+      phase_sync <= phase_meta;
+      phase_seen <= phase_sync;
+
+      // Restart on the opening and stop at all ones rather than wrap. A window that opened
+      // and closed between two clk_out edges held no edge, so it counts zero.
+      if (phase_sync != phase_seen) begin
+        if (^phase_sync) count <= {{(WIDTH - 1) {1'b0}}, 1'b1};
+        else if (!(^phase_seen)) count <= '0;
+      end else if (^phase_sync && count != {WIDTH{1'b1}}) begin
+        count <= count + 1'b1;
       end
     end
   end
 
-  // Gate into the clk_out domain. A gate edge that lands in gate_meta's aperture can be
-  // taken one clk_out edge late, at the opening as at the close, so the code may miss
-  // or gain one count against the edges inside the tclk window.
-  always_ff @(posedge clk_out or negedge rst_n) begin
-    if (!rst_n) begin
-      gate_meta <= 1'b0;
-      gate_sync <= 1'b0;
-      gate_last <= 1'b0;
-      count     <= '0;
-    end else begin
-      gate_meta <= gate;
-      gate_sync <= gate_meta;
-      gate_last <= gate_sync;
-
-      // Restart on the synchronised opening, and stop at all ones rather than wrap
-      if (gate_sync && !gate_last) count <= {{(WIDTH - 1) {1'b0}}, 1'b1};
-      else if (gate_sync && count != {WIDTH{1'b1}}) count <= count + 1'b1;
-    end
-  end
-
-  // Busy back into the tclk domain. The count is frozen and taken whole, so a late busy
-  // edge here only delays ready by one tclk cycle and costs no count.
+  // Echo back into the tclk domain. Both bits change together only after a skipped window,
+  // and a torn sample then reads as an open phase, which never equals the closed phase
+  // that DRAIN waits for.
   always_ff @(posedge tclk or negedge rst_n) begin
     if (!rst_n) begin
-      busy_meta <= 1'b0;
-      busy_sync <= 1'b0;
+      echo_meta <= 2'b00;
+      echo_sync <= 2'b00;
     end else begin
-      busy_meta <= gate_last;
-      busy_sync <= busy_meta;
+      echo_meta <= phase_seen;
+      echo_sync <= echo_meta;
     end
   end
 

@@ -1,0 +1,18 @@
+# Counter handshake lost in short windows
+
+## What was seen
+
+The counter testbench (tb/osc_counter_tb.sv, `python3 benches/logic.py`, RTL in Icarus) gave 29 failures in 1,797 measurements with the first RTL, every one a measurement whose ready never came. All were at the 10 MHz tclk, with windows of 1 to 3 tclk cycles: 11 of 16 phases at clk_out 2 MHz, 6 at 3.3 MHz, 7 at 5 MHz, 3 at 7.7 MHz and 2 at 12.5 MHz. The counter then stayed in its drain state until rst_n, so the tester would have read nothing.
+
+## Cause
+
+The gate crossed into the clk_out domain as a level, and the clk_out side sent it back as busy, also a level. The tclk side waited for busy to rise and then fall. Two pulses could be lost:
+
+- a window shorter than one clk_out period (100 ns against 200 to 500 ns) could fall between two clk_out edges, so busy never rose;
+- busy was high for as many clk_out cycles as the window held, one cycle of 80 ns at 12.5 MHz, which a 100 ns tclk can miss.
+
+## Fix
+
+The window is now a two-bit Gray phase in the tclk domain (00, 01, 11, 10), which steps once as the window opens and once as it closes, and the gate is its parity. The clk_out side synchronises the phase in two flops and echoes the phase it has seen back into tclk through two more. The tclk side takes the code when the echo equals its own closed phase, so it waits for the clk_out side to have seen the close whatever the window's length, and never on a pulse. A window that opened and closed between two clk_out edges is seen as a jump from one closed phase to the next, which sets the count to zero. Only one bit of the phase changes at a time on the way in. Both bits of the echo change together only after such a skipped window, and a torn sample then reads as an open phase, which the drain state never takes.
+
+The ports, the window of exactly `window` tclk cycles, and the behaviour without clk_out (ready stays low until rst_n) are unchanged. After the fix the same testbench gives `failures = 0` and the reset test `reset_unknowns = 0`.
