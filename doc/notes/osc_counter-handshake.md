@@ -2,7 +2,7 @@
 
 ## What was seen
 
-The counter testbench (tb/osc_counter_tb.sv, `python3 benches/logic.py`, RTL in Icarus) gave 29 failures in 1,797 measurements with the first RTL, every one a measurement whose ready never came. All were at the 10 MHz tclk, with windows of 1 to 3 tclk cycles: 11 of 16 phases at clk_out 2 MHz, 6 at 3.3 MHz, 7 at 5 MHz, 3 at 7.7 MHz and 2 at 12.5 MHz. The counter then stayed in its drain state until rst_n, so the tester would have read nothing.
+The counter testbench (tb/osc_counter_tb.sv, `python3 benches/logic.py`, RTL in Icarus) gave 59 failures in 1,797 measurements with the first RTL, every one a measurement whose ready never came. All were at the 10 MHz tclk, in windows of 1 to 3 tclk cycles, out of 16 phases for each window: 23 at clk_out 2 MHz (windows 1 to 3), 12 at 3.3 MHz (windows 1 and 2), 15 at 5 MHz, 5 at 7.7 MHz and 4 at 12.5 MHz (window 1). The counter then stayed in its drain state until rst_n, so the tester would have read nothing.
 
 ## Cause
 
