@@ -155,3 +155,12 @@ crossings-regulation_typical: netlists
 
 crossings-regulation_high: netlists
 	$(CROSSING_SIM) regulation --corner ff_cold_high,ff_rchigh --at vdd=1.00 --at iload=0 --out $(CROSSINGS)/regulation_high
+
+# Test-mode counter: Icarus benches and the stock flow, outside signoff
+.PHONY: logic flow
+
+logic:
+	python3 benches/logic.py
+
+flow:
+	python3 benches/flow.py
