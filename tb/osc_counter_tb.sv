@@ -149,7 +149,7 @@ module osc_counter_tb;
     if (!(closed && ready === 1'b1)) begin
       fail($sformatf("%s: no ready within %0d tclk cycles", label, limit));
       reset_pulse(20.0);
-    end else if (code > expected + 1 || code + 1 < expected) begin
+    end else if ($isunknown(code) || code > expected + 1 || code + 1 < expected) begin
       fail($sformatf("%s: code %0d, expected %0d", label, code, expected));
     end
   endtask
