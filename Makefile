@@ -155,3 +155,9 @@ crossings-regulation_typical: netlists
 
 crossings-regulation_high: netlists
 	$(CROSSING_SIM) regulation --corner ff_cold_high,ff_rchigh --at vdd=1.00 --at iload=0 --out $(CROSSINGS)/regulation_high
+
+# Trim procedure on the schematic at tt, ss and ff, two corners at a time
+.PHONY: trim-procedure
+
+trim-procedure: netlists corners
+	python3 scripts/trim_procedure.py

@@ -4,6 +4,7 @@ import contextlib
 import ctypes
 import math
 import os
+import pathlib
 import subprocess
 import sys
 
@@ -207,7 +208,7 @@ def run_counter(corner, session, name, lines, end, setup=None):
     """One transient of a counter deck. Icarus runs once in a process, so every
     measurement of a run lies in this one transient."""
     deck = corner.deck(name, lines)
-    log_path = corner.dir / f"{name}.log"
+    log_path = pathlib.Path(session.log.name)
     out_path = corner.dir / f"{name}_stdout.txt"
     start = log_path.stat().st_size if log_path.exists() else 0
     with captured_output(out_path):

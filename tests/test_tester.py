@@ -103,7 +103,7 @@ def run(corner):
     lines, end = counter_lines(corner, slots, 0.8, vvp, ftrim_code=0)
     if {trap!r} == "ports":
         lines = [line.replace(" dclk_out] [", "] [") for line in lines]
-    session = corner.session("counter")
+    session = corner.session("cosim")
     run_counter(corner, session, "counter", lines, end)
     for result in readings(session, corner, slots):
         print("reading", result["code"], result["edges"], flush=True)

@@ -1,0 +1,206 @@
+"""Production trim procedure on the schematic"""
+
+import argparse
+import json
+import pathlib
+import subprocess
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+
+from bench import (OSC_CODES, OSC_TRIM_VIN, PG_CODES, PG_TARGET_V, PG_UNTRIMMED, ROOT,
+                   TRIM_TEMP, Corner, osc_deck, osc_search, pg_search, pg_deck,
+                   pg_thresholds, say, set_code, set_temp, strap_lines)
+from measure import MeasureError, nearest_code
+from ngspice import SimulationError
+from tester import (COUNT_PER_HZ, TCLK_HZ, WINDOW, compile_counter, counter_lines, readings,
+                    run_counter, schedule, target_count)
+
+CELLS = ["ring_osc", "test_mux", "level_shifter", "pg_detector"]
+CORNERS = ["tt", "ss", "ff"]
+TESTER_VDDIO = 1.80
+
+# Power-good ramp on the vout pin
+PG_RAMP_LOW = 1.50
+PG_RAMP_HIGH = 1.90
+PG_RAMP_RATE = 5e3
+PG_RAMP_HOLD = 2e-6
+PG_STEP_V = 0.025
+STORAGE_F = 20e-12
+
+
+def netlist(folder):
+    """The leaf cells that the procedure touches, in one file."""
+    path = folder / "cells.spice"
+    text = []
+    for cell in CELLS:
+        source = ROOT / "build" / "spice" / f"{cell}.spice"
+        if not source.is_file():
+            raise SystemExit(f"{source} is missing; run make netlists corners")
+        text.append(source.read_text())
+    path.write_text("\n".join(text))
+    return path
+
+
+def oscillator_code(corner, session):
+    """Counter readings at every ftrim code; the count nearest that of 10 MHz wins."""
+    vvp = compile_counter(corner.dir)
+    slots = schedule([(f"ftrim_{code}", 0.0, code) for code in OSC_CODES])
+    lines, end = counter_lines(corner, slots, OSC_TRIM_VIN, vvp)
+    say(f"counter readings at ftrim 0 to 7, tclk {TCLK_HZ / 1e6:g} MHz, window {WINDOW}, "
+        f"{end * 1e6:.1f} us")
+    run_counter(corner, session, "procedure_osc", lines, end,
+                lambda session: set_temp(session, TRIM_TEMP))
+    counts = {}
+    for slot, result in zip(slots, readings(session, corner, slots)):
+        counts[slot.ftrim] = result["code"]
+        say(f"ftrim {slot.ftrim}: code {result['code']} "
+            f"({result['code'] / COUNT_PER_HZ / 1e6:.2f} MHz), {result['edges']} edges")
+    target = target_count(10e6)
+    return nearest_code(counts, target), counts, end
+
+
+def pg_ramp_deck(corner):
+    """Detector on the vout pin, driven by the tester through 50 ohm onto the storage."""
+    ramp = (PG_RAMP_HIGH - PG_RAMP_LOW) / PG_RAMP_RATE
+    top = PG_RAMP_HOLD + ramp
+    points = [(0, PG_RAMP_LOW), (PG_RAMP_HOLD, PG_RAMP_LOW), (top, PG_RAMP_HIGH)]
+    pwl = " ".join(f"{t:.6g} {v:.6g}" for t, v in points)
+    deck = corner.deck("procedure_pg", [
+        f"vdrive drive 0 pwl({pwl})",
+        "rdrive drive vout 50",
+        f"cstore vout 0 {STORAGE_F:g}",
+        "xpg vout 0 pgtrim3 pgtrim2 pgtrim1 pgtrim0 pg pg_detector",
+        "* ring stop gate, clock driver latch and wire",
+        "cpg pg 0 30f",
+        *strap_lines("pgtrim", 4, "vout"),
+        ".save v(vout) v(pg)",
+    ])
+    return deck, top
+
+
+def pg_code(corner, session):
+    """Ramp at code 8, go to the code that the 25 mV step predicts, and ramp the
+    neighbours until the nearest code has both of its own measured."""
+    deck, top = pg_ramp_deck(corner)
+    session.load(deck)
+    set_temp(session, TRIM_TEMP)
+    found = {}
+
+    def ramp(code):
+        set_code(session, "pgtrim", 4, code)
+        found[code], _ = pg_thresholds(session, top, None, falling=False)
+        say(f"pgtrim {code}: pg rises at vout {found[code]:.4f} V")
+
+    ramp(PG_UNTRIMMED)
+    best = PG_UNTRIMMED + round((PG_TARGET_V - found[PG_UNTRIMMED]) / PG_STEP_V)
+    best = min(max(best, PG_CODES[0]), PG_CODES[-1])
+    while True:
+        missing = [code for code in (best - 1, best, best + 1)
+                   if code in PG_CODES and code not in found]
+        if not missing:
+            break
+        for code in missing:
+            ramp(code)
+        best = nearest_code(found, PG_TARGET_V)
+    return nearest_code(found, PG_TARGET_V), found, len(found) * top
+
+
+def one_corner(name, folder):
+    """Both searches and the procedure at one process corner, in this process."""
+    began = time.monotonic()
+    folder.mkdir(parents=True, exist_ok=True)
+    header = ROOT / "build" / "corners" / f"{name}.spice"
+    if not header.is_file():
+        raise SystemExit(f"{header} is missing; run make netlists corners")
+    corner = Corner.at(folder, header, netlist(folder), name, OSC_TRIM_VIN, TRIM_TEMP,
+                       vddio=TESTER_VDDIO)
+    session = corner.session("procedure")
+
+    # Searches of the trim benches
+    session.load(osc_deck(corner))
+    osc_found, osc_values = osc_search(session)
+    deck, top_time, end_time = pg_deck(corner)
+    session.load(deck)
+    pg_found, pg_values = pg_search(session, top_time, end_time)
+
+    # Procedure: power-good ramps, then the counter (Icarus runs once in a process)
+    pg_picked, pg_ramps, pg_time = pg_code(corner, session)
+    osc_picked, counts, osc_time = oscillator_code(corner, session)
+    result = {
+        "corner": name,
+        "ftrim_procedure": osc_picked, "ftrim_search": osc_found,
+        "pgtrim_procedure": pg_picked, "pgtrim_search": pg_found,
+        "counts": counts,
+        "search_mhz": {code: value / 1e6 for code, value in osc_values.items()},
+        "pg_ramps_v": pg_ramps,
+        "pg_search_v": pg_values,
+        "osc_us": osc_time * 1e6, "pg_us": pg_time * 1e6,
+        "seconds": time.monotonic() - began,
+    }
+    (folder / "result.json").write_text(json.dumps(result, indent=1))
+    return result
+
+
+def run_corner(name, out):
+    folder = out / name
+    folder.mkdir(parents=True, exist_ok=True)
+    log = folder / "run.log"
+    say(f"{name}: started, log in {log}")
+    with open(log, "w") as sink:
+        status = subprocess.run([sys.executable, __file__, "--corner", name, "--out", str(out)],
+                                stdout=sink, stderr=subprocess.STDOUT).returncode
+    result = folder / "result.json"
+    if status != 0 or not result.is_file():
+        tail = log.read_text(errors="replace").splitlines()[-5:]
+        raise SystemExit(f"{name}: the procedure failed\n" + "\n".join(tail))
+    data = json.loads(result.read_text())
+    say(f"{name}: done in {data['seconds']:.0f} s")
+    return data
+
+
+def table(results):
+    print("| corner | ftrim procedure | ftrim search | pgtrim procedure | pgtrim search |")
+    print("|---|---|---|---|---|")
+    for data in results:
+        print(f"| {data['corner']} | {data['ftrim_procedure']} | {data['ftrim_search']} "
+              f"| {data['pgtrim_procedure']} | {data['pgtrim_search']} |")
+    for data in results:
+        counts = ", ".join(f"{code}: {count}" for code, count in data["counts"].items())
+        ramps = ", ".join(f"{code}: {value:.4f}" for code, value in sorted(
+            data["pg_ramps_v"].items(), key=lambda item: int(item[0])))
+        print(f"{data['corner']}: counts {counts}")
+        print(f"{data['corner']}: pg ramps (V) {ramps}")
+        print(f"{data['corner']}: tester time {data['osc_us']:.0f} us oscillator, "
+              f"{data['pg_us']:.0f} us power-good")
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--corner", help="run one corner in this process")
+    parser.add_argument("--out", default=str(ROOT / "build" / "trim_procedure"))
+    parser.add_argument("--jobs", type=int, default=2)
+    args = parser.parse_args()
+    out = pathlib.Path(args.out).resolve()
+
+    if args.corner:
+        try:
+            one_corner(args.corner, out / args.corner)
+        except (SimulationError, MeasureError) as error:
+            print(f"procedure failed: {error}", file=sys.stderr, flush=True)
+            sys.exit(1)
+        return
+
+    # Run the corners, at most two at a time
+    with ThreadPoolExecutor(max_workers=min(args.jobs, 2)) as pool:
+        results = list(pool.map(lambda name: run_corner(name, out), CORNERS))
+    table(results)
+    mismatched = [data["corner"] for data in results
+                  if data["ftrim_procedure"] != data["ftrim_search"]
+                  or data["pgtrim_procedure"] != data["pgtrim_search"]]
+    if mismatched:
+        say(f"the procedure picks other codes than the searches at: {', '.join(mismatched)}")
+
+
+if __name__ == "__main__":
+    main()
