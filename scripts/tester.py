@@ -1,12 +1,8 @@
 """Counter readings on the tester"""
 
-import contextlib
-import ctypes
 import math
-import os
 import pathlib
 import subprocess
-import sys
 
 import numpy as np
 
@@ -17,7 +13,6 @@ from ngspice import SimulationError
 # Measurement settings: 10 MHz gives 50 counts
 TCLK_HZ = 2e6
 WINDOW = 10
-COUNT_PER_HZ = WINDOW / TCLK_HZ
 TESTER_EDGE = 1.5e-9
 TESTER_OHMS = 50
 CODE_BITS = 16
@@ -57,24 +52,25 @@ def compile_counter(folder):
 class Slot:
     """One counter measurement: the conditions held over it and its times."""
 
-    def __init__(self, name, begin, settle_cycles, pg=0.0, ftrim=None):
+    def __init__(self, name, begin, settle_cycles, pg=0.0, ftrim=None, window=WINDOW):
         period = 1 / TCLK_HZ
         self.name = name
         self.begin = begin
+        self.window = window
         self.start = begin + settle_cycles * period
-        self.end = self.start + (START_CYCLES + WINDOW + DRAIN_CYCLES) * period
+        self.end = self.start + (START_CYCLES + window + DRAIN_CYCLES) * period
         self.pg = pg
         self.ftrim = ftrim
 
 
-def schedule(cases, ftrim=None):
+def schedule(cases, window=WINDOW):
     """Back-to-back slots for (name, pg level, ftrim code) cases; the first one waits
     for the ring's start-up."""
     slots = []
     begin = RESET_CYCLES / TCLK_HZ
     for index, (name, pg, code) in enumerate(cases):
         settle = FIRST_SETTLE_CYCLES if index == 0 else SETTLE_CYCLES
-        slot = Slot(name, begin, settle, pg, code)
+        slot = Slot(name, begin, settle, pg, code, window)
         slots.append(slot)
         begin = slot.end
     return slots
@@ -101,6 +97,9 @@ def counter_lines(corner, slots, vin, vvp, ftrim_code=None):
     level = corner.vddio
     half = level / 2
     end = slots[-1].end
+    window = slots[0].window
+    if not 1 <= window <= 256 or any(slot.window != window for slot in slots):
+        raise MeasureError("the window pins hold one window of 1 to 256 cycles for a run")
     lines = [
         f"vteg teg 0 dc {vin:g}",
         "rteg teg vin 10",
@@ -144,7 +143,7 @@ def counter_lines(corner, slots, vin, vvp, ftrim_code=None):
         points += [(slot.start, 0), (slot.start + edge, level), (fall, level), (fall + edge, 0)]
     pin("start", _pwl(points))
     for position in reversed(range(8)):
-        pin(f"w{position}", f"dc {level if (WINDOW >> position) & 1 else 0:g}")
+        pin(f"w{position}", f"dc {level if (window >> position) & 1 else 0:g}")
     lines.append("ctclk_pad tclk 0 2p")
 
     # Oscillator trim
@@ -156,8 +155,8 @@ def counter_lines(corner, slots, vin, vvp, ftrim_code=None):
                 slots, lambda slot: vin * ((slot.ftrim >> position) & 1), edge)))
 
     # Counter through bridges at half of vddio
-    window = " ".join(f"w{position}" for position in reversed(range(8)))
-    digital_window = " ".join(f"dw{position}" for position in reversed(range(8)))
+    pins = " ".join(f"w{position}" for position in reversed(range(8)))
+    digital_pins = " ".join(f"dw{position}" for position in reversed(range(8)))
     code = " ".join(f"dc{position}" for position in reversed(range(CODE_BITS)))
     probes = " ".join(f"ac{position}" for position in reversed(range(CODE_BITS)))
     lines += [
@@ -166,9 +165,9 @@ def counter_lines(corner, slots, vin, vvp, ftrim_code=None):
         ".model counter_probe dac_bridge out_low=0 out_high=1 out_undef=0.5 "
         "t_rise=1e-10 t_fall=1e-10",
         f".model osc_counter d_cosim simulation=\"ivlng\" sim_args=[\"{vvp}\"]",
-        f"abridge [tclk rst_n test_en start {window} clk_out] "
-        f"[dtclk drst_n dtest_en dstart {digital_window} dclk_out] counter_in",
-        f"acounter [dtclk drst_n dtest_en dstart {digital_window} dclk_out] "
+        f"abridge [tclk rst_n test_en start {pins} clk_out] "
+        f"[dtclk drst_n dtest_en dstart {digital_pins} dclk_out] counter_in",
+        f"acounter [dtclk drst_n dtest_en dstart {digital_pins} dclk_out] "
         f"[{code} dready] osc_counter",
         "* bench probes of the code and ready",
         f"aprobe [{code} dready] [{probes} aready] counter_probe",
@@ -176,23 +175,6 @@ def counter_lines(corner, slots, vin, vvp, ftrim_code=None):
         + " ".join(f"v(ac{position})" for position in range(CODE_BITS)),
     ]
     return lines, end
-
-
-@contextlib.contextmanager
-def captured_output(path):
-    """Send what the simulators print on the process's own stdout to a file. Icarus
-    writes its faults there, past ngspice's callbacks."""
-    libc = ctypes.CDLL(None)
-    sys.stdout.flush()
-    saved = os.dup(1)
-    with open(path, "w") as sink:
-        os.dup2(sink.fileno(), 1)
-        try:
-            yield
-        finally:
-            libc.fflush(None)
-            os.dup2(saved, 1)
-            os.close(saved)
 
 
 def cosim_faults(*texts):
@@ -206,27 +188,26 @@ def cosim_faults(*texts):
 
 def run_counter(corner, session, name, lines, end, setup=None):
     """One transient of a counter deck. Icarus runs once in a process, so every
-    measurement of a run lies in this one transient."""
+    measurement of a run lies in this one transient.
+
+    Icarus prints a vvp file it cannot open on the process's stdout, out of ngspice's
+    reach, but the co-simulator then has no ports, which the log reports as mismatched
+    counts. Redirecting stdout around the run instead upset the co-simulation (ready
+    never rose with stdout in a file), so stdout is left alone."""
     deck = corner.deck(name, lines)
     log_path = pathlib.Path(session.log.name)
-    out_path = corner.dir / f"{name}_stdout.txt"
     start = log_path.stat().st_size if log_path.exists() else 0
-    with captured_output(out_path):
-        failure = None
-        try:
-            session.load(deck)
-            if setup is not None:
-                setup(session)
-            session.tran(0.5e-9, end)
-        except SimulationError as error:
-            failure = error
-    printed = out_path.read_text(errors="replace")
-    if printed.strip():
-        say("co-simulator output: " + " | ".join(printed.strip().splitlines()[:5]))
+    failure = None
+    try:
+        session.load(deck)
+        if setup is not None:
+            setup(session)
+        session.tran(0.5e-9, end)
+    except SimulationError as error:
+        failure = error
     with open(log_path, errors="replace") as log:
         log.seek(start)
-        logged = log.read()
-    faults = cosim_faults(printed, logged)
+        faults = cosim_faults(log.read())
     if faults:
         raise SimulationError("co-simulation: " + "; ".join(faults[:3]))
     if failure is not None:
@@ -295,7 +276,8 @@ def readings(session, corner, slots):
         inside = (time >= slot.begin) & (time <= slot.end)
         if np.count_nonzero(inside) < 2 or time[-1] < slot.end * 0.9999:
             raise MeasureError(f"{slot.name}: the record ends before the slot")
-        opened, closed = gate_window(time[inside], tclk[inside], start[inside], half, WINDOW)
+        opened, closed = gate_window(time[inside], tclk[inside], start[inside], half,
+                                     slot.window)
         edges = edges_between(time, clock, half, opened, closed)
         hertz = span_frequency(time, clock, half, opened, closed)
         when = slot.end - 2e-9
@@ -310,10 +292,6 @@ def readings(session, corner, slots):
     return results
 
 
-def code_frequency(code):
-    """Frequency that a counter code stands for."""
-    return code / COUNT_PER_HZ
-
-
-def target_count(hertz):
-    return int(math.floor(hertz * COUNT_PER_HZ + 0.5))
+def target_count(hertz, window=WINDOW):
+    """Count that a frequency gives over a window."""
+    return int(math.floor(hertz * window / TCLK_HZ + 0.5))
