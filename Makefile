@@ -176,3 +176,9 @@ logic:
 
 flow:
 	python3 benches/flow.py
+
+# Trim procedure on the schematic at tt, ss and ff, two corners at a time
+.PHONY: trim-procedure
+
+trim-procedure: netlists corners
+	python3 scripts/trim_procedure.py
