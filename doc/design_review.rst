@@ -151,8 +151,10 @@ Second reading
        is high. The clock driver still holds the pump on pg.
      - The project's bench regulation_monitor (row monitor_clock_pg) runs
        regulation in test mode and reads clk_out while pg is high:
-       10.33 MHz at tt. The counter is not built yet; its bench must also
-       run with pg high, as signoff/pending says.
+       10.33 MHz at tt. The counter bench reads the ring with pg low and
+       then with pg at 1.7 V through 5 kohm, and its code equals the clk_out
+       edges inside the window in both cases at every corner (row
+       counter_match in ``signoff run``, schematic).
    * - 2
      - A false early pg would pass the cold-start row with a short time.
      - A detector that trips near 0.9 V while vout climbs, so the pump
@@ -184,7 +186,9 @@ Second reading
      - ``make testmode`` at 1.98 V: clk_out follows clk_int with a 100 ns
        period at ss 0 C 0.70 V. At 20 MHz the duty of clk_out is 54 % at
        1.98 V and 51 % at 1.62 V (doc/notes/level_shifter-duty.md). The
-       counter bench, which must add the 1.98 V case, is not built yet.
+       project row counter_match_shifter runs the counter bench at ss 0 C,
+       0.70 V against 1.98 V in ``signoff run``: the code equals the
+       clk_out edges with pg low and high (schematic).
 
 Review of the first circuit
 ---------------------------

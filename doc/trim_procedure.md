@@ -87,7 +87,7 @@ The times leave out the tester's own overhead for setting pins and reading the c
 
 `make trim-procedure` runs this procedure once at each process corner at 27 C, on the schematics of the ring oscillator, test mux and level shifter with the counter RTL under d_cosim (Icarus), and on the schematic of the power-good detector for the ramps. It needs `make netlists corners` and runs two corners at a time, in about 10 minutes a corner. Beside each code it prints the code that the osc_trim and pg_trim benches find with their own searches at the same corner.
 
-The run at commit 15b3512 gave the codes below (schematic). Every counter reading equalled the clk_out edges counted on the transistor waveform between the tclk edges that open and close the window.
+The run at commit d06eff4, with the counter's phase handshake, gave the codes below (schematic), the same as the earlier run at 15b3512. Every one of its 30 counter readings equalled the clk_out edges counted on the transistor waveform between the tclk edges that open and close the window.
 
 | corner | ftrim, procedure | ftrim, osc_trim search | pgtrim, procedure | pgtrim, pg_trim search |
 |---|---|---|---|---|
