@@ -25,6 +25,11 @@ STALL_RISE = 1e-3
 def run(corner):
     session = corner.session("startup")
     osc_code, pg_code = trim(corner, session)
+    cold_start(corner, session, osc_code, pg_code)
+
+
+def cold_start(corner, session, osc_code, pg_code):
+    """Cold start with the given trim codes; returns t_pg in seconds after the step, or None."""
 
     # Step the source at the corner's temperature
     step = f"pwl(0 0 {STEP_START:g} 0 {STEP_START + STEP_RISE:g} {corner.vdd:g})"
@@ -82,7 +87,7 @@ def run(corner):
         stall = stalled(time)
         if stall is None:
             say("the record ended without power-good")
-            return
+            return None
         say(f"vout rose less than {STALL_RISE * 1e3:g} mV over the last {STALL_CYCLES} cycles "
             f"of {OSC_TARGET_HZ / 1e6:g} MHz")
         report("t_stall_us", (stall - STEP_START) * 1e6)
@@ -92,6 +97,7 @@ def run(corner):
     after = time >= t_pg
     report("vout_after_pg_min_v", vout[after].min())
     report("pg_cycles_after", len([t for t in rises if t > t_pg]))
+    return t_pg - STEP_START
 
 
 if __name__ == "__main__":

@@ -1,0 +1,49 @@
+// Cold-start model testbench
+
+`timescale 1ns / 1ps
+
+module coldstart_tb;
+
+  localparam real VALID_PG_V = 1.50;
+  localparam real LIMIT = 300e-6;
+
+  coldstart_model model ();
+
+  real limit;
+  real charge_start;
+
+  // With the output held, report the pump current over the last fifth of the record
+  initial begin
+    if ($test$plusargs("hold_v=")) begin
+      #1;
+      #((model.t_step + 0.75 * LIMIT) * 1e9);
+      charge_start = model.delivered;
+      #(0.2 * LIMIT * 1e9);
+      $display("model_iout_ua = %.4f", (model.delivered - charge_start) / (0.2 * LIMIT) * 1e6);
+      $finish;
+    end
+  end
+
+  // Report the first pg edge with vout valid
+  always @(posedge model.pg) if (!model.hold) begin
+    if (model.vout >= VALID_PG_V) begin
+      $display("model_t_pg_us = %.4f", ($realtime * 1e-9 - model.t_step) * 1e6);
+      $display("model_vout_at_pg_v = %.4f", model.vout);
+      $display("model_vin_v = %.4f", model.vin);
+      $finish;
+    end
+    $display("# model: pg rose with vout at %.4f V", model.vout);
+  end
+
+  // Give up after the cold-start limit
+  initial begin
+    limit = LIMIT;
+    if ($value$plusargs("limit_us=%f", limit)) limit = limit * 1e-6;
+    #1;
+    #((model.t_step + limit) * 1e9);
+    $display("# model: no pg within %.0f us; vout reached %.4f V", limit * 1e6, model.vout_peak);
+    $display("model_vout_peak_v = %.4f", model.vout_peak);
+    $finish;
+  end
+
+endmodule
