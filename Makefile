@@ -155,3 +155,9 @@ crossings-regulation_typical: netlists
 
 crossings-regulation_high: netlists
 	$(CROSSING_SIM) regulation --corner ff_cold_high,ff_rchigh --at vdd=1.00 --at iload=0 --out $(CROSSINGS)/regulation_high
+
+# Cold starts on the model over inputs and loads, outside CI, two runs at a time
+.PHONY: model-sweep
+
+model-sweep: netlists corners layout lvs
+	python3 scripts/model_sweep.py --jobs 2
