@@ -36,7 +36,12 @@ PG_HOLD = 1e-6
 # Chain runs
 AC_HZ = 6e6
 CHAIN_HOLD_V = 1.85
+
+# The phase swing sags with the chain's load, so it is taken with the output held at the
+# middle of the climb to the rising threshold, where the cold start spends its time
+CHAIN_CLIMB_V = 0.85
 CHAIN_RUN = 8e-6
+CHAIN_PERIODS = 56
 CHAIN_CYCLES = 12
 DIODE_SWEEP = (0.05, 1.0, 0.005)
 
@@ -78,7 +83,14 @@ def ring_runs(corner, session, code):
     table = []
     for share in RING_POINTS:
         vin = corner.vdd * share
-        hz = osc_frequency(session, vin)
+        try:
+            hz = osc_frequency(session, vin)
+        except MeasureError as error:
+            # Below the input the table may end early; the model holds its lowest point
+            if share >= 1:
+                raise
+            say(f"ring at {vin:.3f} V: no frequency ({error}), left out of the table")
+            continue
         say(f"ring at {vin:.3f} V: {hz / 1e6:.3f} MHz")
         table.append((vin, hz))
 
@@ -204,12 +216,12 @@ def diode_sweep(corner, session, netlist):
     return diode_table(drop, current)
 
 
-def chain_run(corner, session, code, stages):
-    """Running chain from the ring, output held at the check level: Vt, Vphi, f, non-overlap."""
-    levels = staircase(corner.vdd, stages, CHAIN_HOLD_V)
+def chain_run(corner, session, code, stages, hold, clock_hz):
+    """Running chain from the ring, output held at a level: Vt, Vphi, f, non-overlap, current."""
+    levels = staircase(corner.vdd, stages, hold)
     initial = " ".join(f"v(n{k})={level:.4f}" for k, level in enumerate(levels, start=1))
     middle = stages // 2 if (stages // 2) % 2 else stages // 2 - 1
-    deck = corner.deck("chain", [
+    deck = corner.deck(f"chain_{hold * 100:.0f}", [
         f"vteg teg 0 dc {corner.vdd:g}",
         f"rteg teg vin {SOURCE_OHMS:g}",
         "xosc vin 0 0 tmode ftrim2 ftrim1 ftrim0 clk_int ring_osc",
@@ -221,7 +233,7 @@ def chain_run(corner, session, code, stages):
         "xdrv vin 0 clk 0 ph1 ph2 clock_driver",
         f"xpump vin ph1 ph2 vout 0 {chain_ports(stages)} dickson",
         *chain_wires(ROOT / "spice" / "coldstart.spice"),
-        f"vhold hold 0 dc {CHAIN_HOLD_V:g}",
+        f"vhold hold 0 dc {hold:g}",
         "rhold hold vout 1k",
         f"cstore vout 0 {STORAGE:g}",
         *strap_lines("ftrim", 3, "vin"),
@@ -231,7 +243,7 @@ def chain_run(corner, session, code, stages):
     session.load(deck)
     set_temp(session, corner.temp)
     set_code(session, "ftrim", 3, code)
-    time = session.tran(1e-9, CHAIN_RUN)
+    time = session.tran(1e-9, max(CHAIN_RUN, CHAIN_PERIODS / clock_hz))
     vin = session.vector("vin")
     clock = session.vector("clk")
     ph1 = session.vector("ph1")
@@ -311,14 +323,16 @@ def measure_parameters(corner, session, osc_code, pg_code):
     ring_table, ring_start, ring_restart = ring_runs(corner, session, osc_code)
     c, cs, c_phase = chain_ac(corner, session, stages)
     diode = diode_sweep(corner, session, corner.netlist)
-    chain = chain_run(corner, session, osc_code, stages)
+    clock_hz = np.interp(corner.vdd, *zip(*ring_table))
+    chain = chain_run(corner, session, osc_code, stages, CHAIN_HOLD_V, clock_hz)
+    climb = chain_run(corner, session, osc_code, stages, CHAIN_CLIMB_V, clock_hz)
     rise, fall, rise_delay, fall_delay, detector = detector_runs(corner, session, pg_code)
     scalars = {
         "vdd": corner.vdd, "temp": corner.temp, "iload": corner.iload,
         "r_source": SOURCE_OHMS, "t_step": STEP_START, "t_rise": STEP_RISE,
         "ring_start": ring_start, "ring_restart": ring_restart,
         "stages": stages, "c_stage": c, "c_parasitic": cs, "c_phase": c_phase,
-        "v_phi_ratio": chain["vphi"] / chain["vin"], "t_nonoverlap": chain["gap"],
+        "v_phi_ratio": climb["vphi"] / climb["vin"], "t_nonoverlap": climb["gap"],
         "vt": chain["vt"], "c_store": STORAGE,
         "vth_rise": rise, "vth_fall": fall,
         "pg_delay_rise": rise_delay, "pg_delay_fall": fall_delay,
@@ -334,10 +348,12 @@ def measure_parameters(corner, session, osc_code, pg_code):
     report("cs_ff", cs * 1e15)
     report("c_phase_pf", c_phase * 1e12)
     report("vt_v", chain["vt"])
-    report("vphi_v", chain["vphi"])
+    report("vphi_v", climb["vphi"])
+    report("vphi_hold_v", chain["vphi"])
     report("chain_f_mhz", chain["f"] / 1e6)
-    report("nonoverlap_ns", chain["gap"] * 1e9)
+    report("nonoverlap_ns", climb["gap"] * 1e9)
     report("chain_iout_ua", chain["iout"] * 1e6)
+    report("chain_climb_iout_ua", climb["iout"] * 1e6)
     report("diode_v_at_10ua", np.interp(np.log(10e-6), np.log([i for _, i in diode]),
                                          [v for v, _ in diode]))
     report("vth_rise_v", rise)

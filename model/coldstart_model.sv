@@ -6,6 +6,7 @@ module coldstart_model;
 
   localparam int MAX_STAGES = 64;
   localparam int MAX_POINTS = 256;
+  localparam int SCALARS = 20;
 
   // Block parameters, read from the file named by +params=
   real vdd, temp, iload;
@@ -41,7 +42,7 @@ module coldstart_model;
   task automatic load_parameters;
     string path;
     string key;
-    int fd, count, status, curve;
+    int fd, count, status, curve, known;
     real value, x, y;
     if (!$value$plusargs("params=%s", path)) begin
       $display("model: no +params=FILE given");
@@ -54,6 +55,7 @@ module coldstart_model;
     end
     stages = 0;
     for (int k = 0; k < 3; k++) points[k] = 0;
+    known = 0;
     vdd = -1;
     while (!$feof(fd)) begin
       status = $fscanf(fd, "%s", key);
@@ -81,6 +83,7 @@ module coldstart_model;
           $display("model: %s has no value", key);
           $fatal(1);
         end
+        known++;
         if (key == "vdd") vdd = value;
         else if (key == "temp") temp = value;
         else if (key == "iload") iload = value;
@@ -108,7 +111,7 @@ module coldstart_model;
       end
     end
     $fclose(fd);
-    if (vdd <= 0 || stages < 2 || stages > MAX_STAGES || points[RING] < 2 || points[DETECTOR] < 2
+    if (known != SCALARS || vdd <= 0 || stages < 2 || stages > MAX_STAGES || points[RING] < 2 || points[DETECTOR] < 2
         || points[DIODE] < 2 || c_stage <= 0 || c_store <= 0 || vth_fall >= vth_rise) begin
       $display("model: parameter file %s is incomplete", path);
       $fatal(1);

@@ -1,0 +1,48 @@
+# Cold-start model
+
+The cold-start model (model/coldstart_model.sv) follows the macro from a 1 us input step to the first power-good edge in real numbers, one pump half period at a time. It runs in Icarus Verilog (`iverilog -g2012`) and takes every figure from block simulations of the same corner, written to a parameter file by benches/model.py. Its own testbench (model/coldstart_tb.sv) prints `model_t_pg_us`, or the highest vout when no pg comes within the record (300 us by default, `+limit_us=` to change it).
+
+## What each half period does
+
+The source steps from 0 V to the input over 1 us and feeds vin through 10 ohm. vin is the source voltage less 10 ohm times the input current of the half period before, which is the charge the phases and the input diode drew.
+
+The ring runs from its start delay after the step, at the frequency of its table at the present vin, and stops while pg is high. After pg falls it runs again after its restart delay. While the ring is stopped or not yet running, both phases are low and the chain conducts in 20 ns steps.
+
+At each phase edge every stage node moves by C/(C+Cs) of the edge, with the high level of a phase equal to its measured Vphi/vin times vin. Every diode then conducts over the half period less the non-overlap. A diode between capacitances Ca and Cb discharges their difference through its own forward law, so its drop falls from Vd0 to the Vd at which
+
+    integral from Vd to Vd0 of dV / I(V) = window / Ceff,   Ceff = Ca Cb / (Ca + Cb)
+
+and the charge Ceff (Vd0 - Vd) moves from one node to the next. The law I(V) is the DC sweep of the chain's own input device, taken as exponential between its points so that the integral is exact there. The input diode sees vin as stiff, and the output diode sees the 20 pF storage in series with its stage. The storage then loses the load (1 uA, fading below 0.2 V as in the bench) and the detector's own current over the half period.
+
+With every node settled, each diode passes Iout/f per cycle at the same drop, so the chain obeys Vout = Vin + N(Vphi C/(C+Cs) - Vt) - Vt - N Iout/(f(C+Cs)) with Vt the drop at the end of each window. Starting from empty nodes, the same stepping gives the fill time that a lumped equation misses.
+
+The detector asserts pg when vout passes its rising threshold and releases it below its falling threshold, each edge after its own delay. A pg edge counts as the cold start when vout is at least 1.50 V, as in the startup bench.
+
+## Parameters
+
+| name | unit | block run in benches/model.py |
+|---|---|---|
+| ring_hz | table of vin (V) and Hz | ring and test mux at 0.85, 0.93, 1.00 and 1.07 times the input, trimmed code |
+| ring_start | s | ring and test mux stepped from 0 V, first edge of 20 with no gap over three periods |
+| ring_restart | s | the same deck with pg held high for 1 us, first edge after it falls |
+| c_stage, c_parasitic | F | AC of the chain blocking, phases in antiphase: one stage's own capacitor units, and the coupling of the middle node |
+| c_phase | F | the same AC, current into ph1 |
+| diode_amp | table of V and A | DC sweep of the chain's input device, well on the anode |
+| vt | V | ring, mux, driver and chain running, output held at 1.85 V through 1 kohm: peak drop of the middle diode |
+| v_phi_ratio, t_nonoverlap | ratio, s | the same run with the output held at 0.85 V, the middle of the climb: median ph1 swing over vin, larger non-overlap at half swing |
+| vth_rise, vth_fall, pg_delay_rise, pg_delay_fall | V, s | detector on ramps of 20 and 200 V/ms from 0 V to 2.0 V and back to 1.2 V, trimmed code |
+| detector_amp | table of V and A | current into the detector on the slow ramp |
+| stages, c_store, r_source, iload | | the netlist's stage ports and the bench's storage, source and load |
+
+Vt is reported and is the figure that the sizing equation uses, but the stepping uses the diode's law instead, because the drop at the end of a window is well below the drop at peak current.
+
+## Running it
+
+`signoff sim signoff/siccoldstart.toml model --corner tt` trims at 27 C, runs the block simulations and the model, then the transistor cold start, and prints `model_t_pg_us`, `t_pg_us` and `startup_error_pct`. The bench model_start (`python3 benches/model.py --model-only`) skips the transistor cold start and runs the model to 1000 us, so that a late pg still gives a figure. `make model-sweep` runs the model over inputs of 0.55 to 1.00 V and loads of 0 to 1 uA at tt, ss and ff, two runs at a time, and writes doc/model_sweep.csv.
+
+You can run the model by hand on a parameter file that a bench has written:
+
+    iverilog -g2012 -o build/model.vvp model/coldstart_model.sv model/coldstart_tb.sv
+    vvp -n build/model.vvp +params=RUN_FOLDER/model_params.txt
+
+`+hold_v=1.85` holds vout at a level and prints the pump current instead, and `+trace=FILE` writes vin, vout, the first, middle and last stage node and pg at every step.
