@@ -11,4 +11,4 @@ The clock driver's pull-ups are weak at ss 0 C 0.70 V, and its high level sags w
 ## Attempts
 
 1. A driver droop in the model: the high level fell by a resistance times the pump current of the half period before, with the resistance taken from two block runs held at 1.85 V and 1.20 V. The runs differed by less than 1 uA (4.6 kohm at tt, 16 kohm at ss), so the figure rested on a difference the chain's 0.6 to 0.8 Mohm output resistance keeps small, and the model's own pump current in the fill was barely above that of the 1.85 V run. ss moved to 13.7 % and tt to 2.4 %. The droop was taken out again.
-2. The swing and the non-overlap taken from the block run with vout held at 0.85 V, the middle of the climb to the rising threshold, and Vt still from the run at 1.85 V. The swing is then 0.640 V at ss and 0.665 V at tt. The model gives 23.18 us at ss (5.4 %) and 11.10 us at tt (0.3 %). This is kept.
+2. The swing and the non-overlap taken from the block run with vout held at 0.85 V, the middle of the climb to the rising threshold, and Vt still from the run at 1.85 V. The swing is then 0.640 V at ss and 0.665 V at tt. The model gives 23.18 us at ss (5.4 %), 11.10 us at tt (0.3 %) and 7.12 us at ff 70 C against 7.28 us (2.1 %). This is kept.
