@@ -295,7 +295,7 @@ module coldstart_model;
       end else begin
         running = 1;
         half = 0.5 / ring_frequency(vin);
-        window = half - t_nonoverlap;
+        window = half > t_nonoverlap ? half - t_nonoverlap : 0.0;
         if (v_ph1 > 0)
           chain_step(0.0, v_phi_ratio * vin, window, half);
         else
