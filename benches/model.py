@@ -415,6 +415,8 @@ def run(corner, model_only, loads):
     # Cold start in the model; alone, it runs on past the limit so that a late pg still gives a figure
     figures = run_model(corner.dir, parameters, SWEEP_LIMIT_US if model_only else None)
     model_t_pg = figures.get("model_t_pg_us")
+    if "model_vout_equation_v" in figures:
+        report("model_vout_equation_v", figures["model_vout_equation_v"])
     if model_t_pg is not None:
         report("model_t_pg_us", model_t_pg)
         report("model_vout_at_pg_v", figures["model_vout_at_pg_v"])

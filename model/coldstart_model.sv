@@ -30,8 +30,7 @@ module coldstart_model;
   real vteg, vin, vout, v_ph1, v_ph2, i_in;
   real node[0:MAX_STAGES];
   real vout_peak;
-  logic pg, pg_seen, running;
-  real t_rise_seen, t_fall_seen;
+  logic pg, pg_seen;
   real delivered;
   real hold_v;
   logic hold;
@@ -247,23 +246,28 @@ module coldstart_model;
   endtask
 
   // Detector: hysteresis on vout, each edge after its own delay
-  task automatic detect(input real vout_before);
-    real now;
-    now = $realtime * 1e-9;
+  task automatic detect;
     if (hold) return;
     if (!pg_seen && vout >= vth_rise) begin
       pg_seen = 1;
-      t_rise_seen = now + pg_delay_rise;
-      pg <= #((pg_delay_rise) * 1e9) 1'b1;
+      pg <= #(pg_delay_rise * 1e9) 1'b1;
     end else if (pg_seen && vout <= vth_fall) begin
       pg_seen = 0;
-      t_fall_seen = now + pg_delay_fall;
-      pg <= #((pg_delay_fall) * 1e9) 1'b0;
+      pg <= #(pg_delay_fall * 1e9) 1'b0;
     end
   endtask
 
+  // Output equation of the sizing method at the input, for a pump current
+  function automatic real output_equation(input real iout);
+    real c_node, f;
+    c_node = c_stage + c_parasitic;
+    f = ring_frequency(vdd);
+    return vdd + stages * (v_phi_ratio * vdd * c_stage / c_node - vt) - vt
+           - stages * iout / (f * c_node);
+  endfunction
+
   // Cold start: empty nodes, source stepped, ring started after its delay
-  real half, window, vout_before, now, t_run;
+  real half, window, now, t_run;
   initial begin
     load_parameters;
     prepare_diode;
@@ -279,21 +283,17 @@ module coldstart_model;
     delivered = 0.0;
     pg = 0;
     pg_seen = 0;
-    running = 0;
     t_run = t_step + ring_start;
     forever begin
       now = $realtime * 1e-9;
       vteg = source_voltage(now);
       vin = vteg - r_source * i_in;
-      vout_before = vout;
 
       // Ring stopped or not started: the chain conducts with its phases low
       if (now < t_run || pg) begin
         half = 20e-9;
         chain_step(0.0, 0.0, half, half);
-        running = 0;
       end else begin
-        running = 1;
         half = 0.5 / ring_frequency(vin);
         window = half > t_nonoverlap ? half - t_nonoverlap : 0.0;
         if (v_ph1 > 0)
@@ -306,7 +306,7 @@ module coldstart_model;
         $fdisplay(trace, "%g %g %g %g %g %g %g", now, vin, vout, node[1], node[stages / 2],
                   node[stages], pg);
       if (vout > vout_peak) vout_peak = vout;
-      detect(vout_before);
+      detect;
       #(half * 1e9);
     end
   end

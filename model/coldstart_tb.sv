@@ -40,6 +40,8 @@ module coldstart_tb;
     limit = LIMIT;
     if ($value$plusargs("limit_us=%f", limit)) limit = limit * 1e-6;
     #1;
+    $display("model_vout_equation_v = %.4f",
+             model.output_equation(model.iload + model.detector_current(model.vth_rise)));
     #((model.t_step + limit) * 1e9);
     $display("# model: no pg within %.0f us; vout reached %.4f V", limit * 1e6, model.vout_peak);
     $display("model_vout_peak_v = %.4f", model.vout_peak);

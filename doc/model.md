@@ -34,7 +34,7 @@ The detector asserts pg when vout passes its rising threshold and releases it be
 | detector_amp | table of V and A | current into the detector on the slow ramp |
 | stages, c_store, r_source, iload | | the netlist's stage ports and the bench's storage, source and load |
 
-Vt is reported and is the figure that the sizing equation uses, but the stepping uses the diode's law instead, because the drop at the end of a window is well below the drop at peak current.
+Vt is the figure that the sizing equation uses, and the testbench prints that equation at the input, the load and the detector current as `model_vout_equation_v`. The stepping uses the diode's law instead, because the drop at the end of a window is well below the drop at peak current (the equation gives 1.77 V at ss 0 C and 1.70 V at tt, while the stepped chain passes the rising threshold at both).
 
 ## Running it
 
