@@ -34,7 +34,7 @@ The detector asserts pg when vout passes its rising threshold and releases it be
 | detector_amp | table of V and A | current into the detector on the slow ramp |
 | stages, c_store, r_source, iload | | the netlist's stage ports and the bench's storage, source and load |
 
-Vt is the figure that the sizing equation uses, and the testbench prints that equation at the input, the load and the detector current as `model_vout_equation_v`. The stepping uses the diode's law instead, because the drop at the end of a window is well below the drop at peak current (the equation gives 1.77 V at ss 0 C and 1.70 V at tt, while the stepped chain passes the rising threshold at both).
+Vt is the figure that the sizing equation uses, and the testbench prints that equation at the input, the load and the detector current as `model_vout_equation_v`. The stepping uses the diode's law instead, because the drop at the end of a window is well below the drop at peak current (on the block parameters of the runs below, the equation gives 1.77 V at ss 0 C and 1.70 V at tt, while the stepped chain passes the rising threshold at both).
 
 ## Running it
 
@@ -46,3 +46,13 @@ You can run the model by hand on a parameter file that a bench has written:
     vvp -n build/model.vvp +params=RUN_FOLDER/model_params.txt
 
 `+hold_v=1.85` holds vout at a level and prints the pump current instead, and `+trace=FILE` writes vin, vout, the first, middle and last stage node and pg at every step.
+
+## Agreement with the transistors
+
+Each figure below comes from one run of `signoff sim signoff/siccoldstart.toml model --corner CORNER` at 0.70 V and 1 uA. The model's time is from the model with its block parameters, and the transistor time is from the bench's own cold start with the extracted chain. The limit is the specification's 15 %.
+
+| corner | model t_pg | transistor t_pg | error | bench time |
+|---|---|---|---|---|
+| tt, 27 C | 11.10 us | 11.07 us | 0.3 % | 3 min 46 s |
+| ss, 0 C | 23.18 us | 24.51 us | 5.4 % | 5 min 16 s |
+| ff, 70 C | 7.12 us | 7.28 us | 2.1 % | 3 min 52 s |
