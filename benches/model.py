@@ -129,7 +129,8 @@ def ring_runs(corner, session, code):
     after = edges[edges > fall + 2.5e-9]
     if len(after) == 0:
         raise MeasureError("ring did not restart after pg fell")
-    stopped = edges[(edges > rise + 200e-9) & (edges < fall)]
+    # The cycle in progress when pg rises may still finish
+    stopped = edges[(edges > rise + 2 * period) & (edges < fall)]
     if len(stopped):
         raise MeasureError("ring kept running while pg was high")
     return table, start - STEP_START, after[0] - (fall + 2.5e-9)

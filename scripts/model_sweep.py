@@ -52,15 +52,18 @@ def main():
     parser.add_argument("--out", default=str(ROOT / "build" / "model_sweep"))
     parser.add_argument("--table", default=str(ROOT / "doc" / "model_sweep.csv"))
     parser.add_argument("--jobs", default="2")
+    parser.add_argument("--collect", action="store_true",
+                        help="only gather the rows of runs already in the output folder")
     options = parser.parse_args()
 
     # Run the block simulations and the model at each corner and input
     command = ["signoff", "sim", "review/model_sweep.toml", "-j", options.jobs, "model_sweep",
                "--corner", CORNERS, "--at", f"vdd={INPUTS}", "--out", options.out]
-    print("model sweep: " + " ".join(command), flush=True)
-    result = subprocess.run(command, cwd=ROOT)
-    if result.returncode != 0:
-        print("model sweep: signoff sim reported a failed run; its rows say why", flush=True)
+    if not options.collect:
+        print("model sweep: " + " ".join(command), flush=True)
+        result = subprocess.run(command, cwd=ROOT)
+        if result.returncode != 0:
+            print("model sweep: signoff sim reported a failed run; its rows say why", flush=True)
 
     # Gather the rows, failures included
     rows = collect(pathlib.Path(options.out) / "spec" / "model_sweep", LOADS)
