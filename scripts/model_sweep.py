@@ -25,11 +25,16 @@ def failed_rows(folder, loads):
     corner, vin = folder.name.split("_vdd_")
     log = folder / "command.log"
     reason = "no command log"
+    temp = ""
     if log.is_file():
-        words = [line for line in log.read_text().splitlines() if line.startswith("bench failed")]
+        lines = log.read_text().splitlines()
+        words = [line for line in lines if line.startswith("bench failed")]
         reason = words[-1] if words else "the bench wrote no rows"
+        heading = [line.split()[2] for line in lines
+                   if line.startswith(f"# {corner} ") and "block runs" in line]
+        temp = heading[0] if heading else ""
     reason = reason.replace(",", ";")
-    return [f"{corner},,{float(vin):.2f},{load * 1e6:g},,,{reason}" for load in loads]
+    return [f"{corner},{temp},{float(vin):.2f},{load * 1e6:g},,,{reason}" for load in loads]
 
 
 def collect(folder, loads):

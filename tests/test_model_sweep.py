@@ -13,7 +13,8 @@ def make_runs(folder, skip=None):
             run = folder / f"{corner}_vdd_{float(vin):g}"
             run.mkdir(parents=True)
             if (corner, vin) == skip:
-                (run / "command.log").write_text("# ring at 0.5 V\nbench failed: the phase, stuck\n")
+                (run / "command.log").write_text("# ss 0 C, block runs at 0.55 V\n# ring at 0.5 V\n"
+                                                 "bench failed: the phase, stuck\n")
                 continue
             rows = [f"{corner},27,{float(vin):.2f},{load * 1e6:g},12.50,1.7400" for load in reversed(LOADS)]
             (run / "sweep.csv").write_text("\n".join(rows) + "\n")
@@ -26,7 +27,7 @@ def test_collect_orders_rows_and_keeps_failures(tmp_path):
     assert len(rows) == 36
     assert rows[0].startswith("tt,27,0.55,0,")
     assert rows[2].startswith("tt,27,0.55,1,")
-    failed = [row for row in rows if row.startswith("ss,,0.55")]
+    failed = [row for row in rows if row.startswith("ss,0,0.55")]
     assert len(failed) == 3
     assert failed[0].endswith("bench failed: the phase; stuck")
     assert rows[-1].startswith("ff,27,1.00,1,")

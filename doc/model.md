@@ -56,3 +56,15 @@ Each figure below comes from one run of `signoff sim signoff/siccoldstart.toml m
 | tt, 27 C | 11.10 us | 11.07 us | 0.3 % | 3 min 46 s |
 | ss, 0 C | 23.18 us | 24.51 us | 5.4 % | 5 min 16 s |
 | ff, 70 C | 7.12 us | 7.28 us | 2.1 % | 3 min 52 s |
+
+## Sweep over inputs and loads
+
+`make model-sweep` (scripts/model_sweep.py) writes doc/model_sweep.csv. Every figure in it is from the model, with block parameters from runs at that corner and input on the extracted chain, and a case whose block runs fail stays in the table with the bench's reason. The committed table is from one run of `make model-sweep`, with the ss 0.55 V case rerun after the ring's stop check was made to allow the cycle in progress (`signoff sim review/model_sweep.toml model_sweep --corner ss --at vdd=0.55`, then `python3 scripts/model_sweep.py --collect`).
+
+| corner | 0.55 V | 0.70 V | 0.85 V | 1.00 V |
+|---|---|---|---|---|
+| tt, 27 C | no pump clock | 9.80 to 11.10 us | 5.34 to 5.73 us | 4.10 to 4.31 us |
+| ss, 0 C | no pump clock | 18.70 to 23.18 us | 6.84 to 7.42 us | 4.61 to 4.71 us |
+| ff, 70 C | 22.81 to 35.27 us | 6.47 to 7.12 us | 4.38 to 4.65 us | 3.37 to 3.58 us |
+
+Each range runs from no load to 1 uA. At 0.55 V the ring and test mux run alone (6.91 MHz at tt, 3.04 MHz at ss), but with the clock driver and the chain on the same input the phases never swing at tt and the clock never starts at ss, so the block runs that give Vphi fail and the model has no parameters. This agrees with the transistor cold start from 0.55 V at tt, which stalls with vout near 1.4 mV (coldstart_0v55, a stretch row).
