@@ -41,7 +41,7 @@ CHAIN_HOLD_V = 1.85
 # middle of the climb to the rising threshold, where the cold start spends its time
 CHAIN_CLIMB_V = 0.85
 CHAIN_RUN = 8e-6
-CHAIN_PERIODS = 56
+CHAIN_PERIODS = 30
 CHAIN_CYCLES = 12
 DIODE_SWEEP = (0.05, 1.0, 0.005)
 
