@@ -182,3 +182,9 @@ flow:
 
 trim-procedure: netlists corners
 	python3 scripts/trim_procedure.py
+
+# Cold starts on the model over inputs and loads, outside CI, two runs at a time
+.PHONY: model-sweep
+
+model-sweep: netlists corners layout lvs
+	python3 scripts/model_sweep.py --jobs 2
