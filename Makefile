@@ -8,9 +8,9 @@ BUILD := build
 NETLISTS := $(patsubst %,$(BUILD)/spice/%.spice,$(CELLS))
 CORNERS := $(patsubst %,$(BUILD)/corners/%.spice,tt ss ff ss_caplow)
 
-.PHONY: all netlists corners layout lvs clean
+.PHONY: all netlists corners layout lvs rtl clean
 
-all: netlists corners layout lvs
+all: netlists corners layout lvs rtl
 
 netlists: $(NETLISTS)
 
@@ -61,6 +61,17 @@ $(BUILD)/lvs/%.spice: xschem/%.sch $(BUILD)/xschemrc
 	xschem -n -s -q -x --rcfile $(BUILD)/xschemrc --tcl 'set top_is_subckt 1; set lvs_ignore 1; set undo_type memory' -o $(BUILD)/lvs $<
 	@grep -q '^\.subckt $*' $@ || { echo "LVS netlist of $* has no .subckt"; rm -f $@; exit 1; }
 	@! grep -q 'diode_ps2dn' $@ || { echo "LVS netlist of $* still has deep n-well diodes"; rm -f $@; exit 1; }
+
+# Compile the counter and the model, as their benches do
+rtl: $(BUILD)/rtl/osc_counter.vvp $(BUILD)/rtl/coldstart_model.vvp
+
+$(BUILD)/rtl/osc_counter.vvp: rtl/osc_counter.sv
+	@mkdir -p $(BUILD)/rtl
+	iverilog -g2012 -Wall -o $@ $<
+
+$(BUILD)/rtl/coldstart_model.vvp: model/coldstart_model.sv model/coldstart_tb.sv
+	@mkdir -p $(BUILD)/rtl
+	iverilog -g2012 -Wall -o $@ $^
 
 $(BUILD)/corners/%.spice: scripts/corner_header.sh
 	@mkdir -p $(BUILD)/corners
