@@ -10,6 +10,7 @@ import sys
 import numpy as np
 
 import matplotlib
+import matplotlib.ticker
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
@@ -154,6 +155,9 @@ def model_start(table, out):
                 axes.plot(*zip(*points), style, marker="o", markersize=3, color=COLOURS[corner],
                           label=f"{corner}, {load} uA")
     axes.set_yscale("log")
+    axes.yaxis.set_major_formatter(matplotlib.ticker.ScalarFormatter())
+    axes.yaxis.set_minor_formatter(matplotlib.ticker.NullFormatter())
+    axes.set_yticks([3, 5, 10, 20, 30])
     axes.set_xlabel("input (V)")
     axes.set_ylabel("t_pg (us)")
     axes.legend(fontsize=7, ncol=2)
