@@ -4,7 +4,8 @@ Design review
 Before any circuit of siccoldstart was designed, concrete cases were worked
 through its plan at the worst corner. A second reading of the
 plan and the specification added four cases, and a review of the first
-circuit added findings 9 to 17. This page keeps each finding,
+circuit added findings 9 to 17. The counter, the trim procedure and the model
+added findings 18 to 24 as their benches ran. This page keeps each finding,
 the fix that the design carries, and the run that covers it. Figures come from
 the schematic unless a row says otherwise, and each names the run that made it. Figures from ``signoff run`` are those of the run in ``.ci/run``.
 
@@ -310,6 +311,108 @@ schematics, in the run of ``.ci/run`` at the commit that carries this page.
        1.801 and 1.862 V (tt, ss 0 C, ff 70 C, ff 0 C) and stays below
        20 mV before that. After a collapse it asserts at 1.774, 1.847,
        1.673 and 1.708 V. doc/notes/pg_detector-recovery.md.
+
+Production test and model
+-------------------------
+
+The counter, its flow, the trim procedure and the model were worked through
+with their own benches as they were built. Each row names the run that covers
+it. The counter figures come from the RTL in Icarus or, in the counter bench,
+from the RTL under d_cosim against the ring, test mux and level shifter as
+schematics. The model figures come from the model with block parameters of
+the extracted chain.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 22 8 20 20
+
+   * - #
+     - finding
+     - failing case
+     - severity
+     - fix
+     - run and result
+   * - 18
+     - The counter's handshake lost short windows, and the tester then read
+       nothing until rst_n.
+     - tclk 10 MHz, windows of 1 to 3 cycles, clk_out 2 to 12.5 MHz: a
+       window shorter than one clk_out period, or a busy pulse of one
+       clk_out cycle shorter than a tclk period, was never seen (59 of
+       1,797 measurements).
+     - high
+     - The window crosses as a two-bit Gray phase that the clk_out side
+       echoes back, and the code is taken when the closed phase returns. A
+       window that held no clk_out edge counts zero.
+     - logic bench in ``signoff run``: failures and reset_unknowns both 0.
+       The planted fault window_one_short (window closed one cycle early)
+       fails logic_bench. doc/notes/osc_counter-handshake.md.
+   * - 19
+     - A 5 us window can't tell the two ftrim codes around 10 MHz apart.
+     - tt, 27 C, 0.80 V: codes 2 and 3 read 49 and 51 against 50, a tie,
+       and the lower code (9.63 MHz) would be picked.
+     - medium
+     - The two codes around 10 MHz are read again over 40 us (400 counts
+       at 10 MHz).
+     - ``make trim-procedure`` (schematic, counter under d_cosim): the codes
+       equal those of the osc_trim and pg_trim searches at tt, ss and ff,
+       and each of the 30 readings equals its transistor edge count.
+       doc/trim_procedure.md, doc/notes/trim_procedure-resolution.md.
+   * - 20
+     - The model's first cut started the ring too early and took the phase
+       swing from its edge overshoot.
+     - tt 27 C 0.70 V: model 7.39 us against 11.07 us on the transistors
+       (33 % early). The ring gives a burst during the input ramp, pauses
+       while its bias settles and only then runs.
+     - high
+     - The ring's start is the first run of 20 edges with no gap over three
+       periods, and the swing is the median high less the median low level.
+     - model bench: 0.3 % at tt. doc/notes/model-first-cut.md.
+   * - 21
+     - The clock driver's swing sags under the chain's load at ss, so a
+       swing taken at the end of the climb overstates the pump.
+     - ss 0 C 0.70 V: model 21.30 us against 24.51 us (13.1 %). The swing is
+       0.624 V early in the climb against 0.654 V with vout at 1.85 V.
+     - medium
+     - The swing and non-overlap come from the block run with vout held at
+       0.85 V, the middle of the climb. A droop resistance was tried and
+       dropped, because it rested on a current difference below 1 uA.
+     - model bench in ``signoff run`` at tt, ss and ff (model_agreement).
+       doc/notes/model-phase-swing.md.
+   * - 22
+     - The sizing equation with Vt at peak current puts the typical
+       chain below the threshold that the transistors pass.
+     - tt 27 C 0.70 V, 1 uA: the equation gives 1.70 V against a rising
+       threshold of 1.708 V, while the transistor cold start asserts pg at
+       11.07 us.
+     - low
+     - The model steps each diode with the DC law of the chain's own device
+       and keeps the equation only as a printed check
+       (model_vout_equation_v). The equation stays the sizing method at ss,
+       where it is pessimistic.
+     - model bench: the stepped chain passes the threshold at every corner.
+       doc/model.md.
+   * - 23
+     - A ring bias resistor typed at ten times its length slows the ring to
+       about a seventh.
+     - ss 0 C 0.70 V: the ring trims to its last code and runs near
+       1.3 MHz, and the model's vout peaks at 0.13 V with no pg in 1000 us.
+     - high
+     - Kept as the planted fault ring_bias_length, which the model catches
+       on its own start time.
+     - Fault ring_bias_length in ``signoff run`` fails the project row
+       model_coldstart (model_start bench, model).
+   * - 24
+     - The pump has no clock at 0.55 V once the driver and chain load the
+       input, though the ring alone runs there.
+     - tt and ss at 0.55 V: the ring and mux run at 6.91 and 3.04 MHz
+       alone, but with the driver and chain the phases never swing at tt
+       and the clock never starts at ss.
+     - low
+     - None: 0.55 V is a stretch row below the specified input range. A
+       threshold-compensated stage is the later work that the
+       specification names.
+     - ``make model-sweep`` (doc/model_sweep.csv) and coldstart_0v55 in
+       ``signoff run``, which stalls with vout near 1.4 mV at tt.
 
 Corner crossings
 ----------------

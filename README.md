@@ -14,6 +14,8 @@ siccoldstart is a thermoelectric cold-start macro on SKY130. From a thermoelectr
 
 The ring oscillator clocks a 22-stage Dickson pump of diode-connected low-threshold nfets, each in its own deep n-well, through a two-phase non-overlapping driver. The power-good detector watches vout through a trimmed res_high_po divider. When pg rises, the ring stops (unless test mode is set) and the driver lets the transfer in progress finish and then holds both phases. When vout falls below the lower threshold, pg falls and pumping resumes.
 
+The datasheet is doc/datasheet.md. The trim procedure for the tester is doc/trim_procedure.md, and the model is described in doc/model.md.
+
 ## Getting started
 
 You need the tools below on PATH, and the sky130A PDK under `$PDK_ROOT` (default /opt/pdk). The two commands below do all the set-up on a fresh machine. The first draws the Dickson chain and runs the cold start at the typical corner (0.70 V) in about three minutes, printing `t_pg_us`. The second runs the tests:
@@ -31,12 +33,15 @@ make test
 | Magic | drawing and extracting the Dickson chain (`make layout`) |
 | KLayout Python module (`$PYTHON_EXE`) | the layout picture (`make picture`), outside CI |
 | Python 3 with NumPy, pytest | benches and their tests |
+| Icarus Verilog 13 (`iverilog -g2012`, `vvp`, with libvvp for ngspice's d_cosim) | the counter's testbenches, the counter under d_cosim, the model |
+| Yosys with read_slang, OpenROAD and OpenROAD-flow-scripts (`$FLOW_HOME`) | the counter through the stock sky130hd flow |
+| matplotlib | the datasheet curves (`make curves`), outside CI |
 
 `.ci/run` builds everything from source, runs the tests and then `signoff run` on each configuration in signoff/, and prints signoff/pending.
 
 ## Results
 
-The figures below were measured by `.ci/run` at the commit that carries this page: `signoff run signoff/siccoldstart.toml` for the whole circuit and `signoff run signoff/dickson.toml` for the drawn chain. The source column says what was simulated. "Extracted chain" means the capacitance extraction of the drawn Dickson chain with the other blocks as schematics (leaf cells netlisted from xschem with junction areas, the top level with the estimated wire loads of the blocks that are not drawn). "Schematic" means the row's own blocks as schematics, none of them drawn. Corners are tt (27 C, 0.80 V), ss (0 C, 0.70 V, high resistance and capacitance) and ff (70 C, 1.00 V, low resistance and capacitance), each with the input and load that the row names. The worst corner is given.
+The figures below were measured by `.ci/run` on a fresh clone of commit 50f1e50, whose circuits, benches and logic this page describes: `signoff run signoff/siccoldstart.toml` for the whole circuit and `signoff run signoff/dickson.toml` for the drawn chain. The source column says what was simulated. "Extracted chain" means the capacitance extraction of the drawn Dickson chain with the other blocks as schematics (leaf cells netlisted from xschem with junction areas, the top level with the estimated wire loads of the blocks that are not drawn). "Schematic" means the row's own blocks as schematics, none of them drawn. "Model" means the real-number model with its parameters from block runs at the same corner on the extracted chain. The logic and flow rows run once, with no analog corner. Corners are tt (27 C, 0.80 V), ss (0 C, 0.70 V, high resistance and capacitance) and ff (70 C, 1.00 V, low resistance and capacitance), each with the input and load that the row names. The worst corner is given.
 
 | row | limit | worst figure | corner | source | met |
 |---|---|---|---|---|---|
@@ -52,9 +57,13 @@ The figures below were measured by `.ci/run` at the commit that carries this pag
 | oscillator_trimmed | 9 to 11 MHz after trim at 27 C, 0.80 V | 9.82 to 10.33 MHz | ff, tt | schematic | yes |
 | oscillator_floor | at least 2 MHz with the 27 C code | 6.94 MHz | ss | schematic | yes |
 | pump_current (signoff/dickson.toml) | at least 1.65 uA into 1.85 V from 0.70 V | 3.57 uA | ss_caplow | extracted chain | yes |
-| counter_match | within one count | not built | | | listed in signoff/pending |
-| model_agreement | within 15 % | not built | | | listed in signoff/pending |
-| logic and flow rows | | not built | | | listed in signoff/pending |
+| counter_match | counter code within one count of the clk_out edges | 0 counts | every corner | schematic, counter RTL under d_cosim | yes |
+| model_agreement | model power-good time within 15 % of the transistors | 5.4 % | ss | model against extracted chain | yes |
+| logic_bench | no failure in the counter's self-checking testbench | 0 | none | RTL in Icarus | yes |
+| logic_reset | no output unknown after reset | 0 | none | RTL in Icarus | yes |
+| flow_routed | no routing or DRC violation after the stock flow | 0 | none | sky130hd flow | yes |
+| flow_setup | setup slack at least 0, slow and fast corners, 5 % derate | 36.27 ns | none | sky130hd flow | yes |
+| flow_hold | hold slack at least 0, same | 0.107 ns | none | sky130hd flow | yes |
 | coldstart_0v55 (stretch) | pg within 300 us from 0.55 V | no pg, vout 1.4 mV when the start stalls | tt | extracted chain | no |
 | coldstart_fast (stretch) | pg within 80 us | 24.5 us | ss | extracted chain | yes |
 
@@ -76,6 +85,8 @@ The project adds rows of its own for cases that the design reviews found:
 | pg_trim_code_spare | pgtrim codes 1 to 14 over those seeds | codes 3 to 13 | ss, ff | schematic |
 | regulation_ff_cold_min | vout at least 1.40 V at ff 0 C, 1.00 V, no load | 1.599 V | ff 0 C | extracted chain |
 | regulation_ff_cold_max | vout at most 1.95 V, same case | 1.798 V | ff 0 C | extracted chain |
+| counter_match_shifter | counter_match at ss 0 C, vin 0.70 V against vddio 1.98 V | 0 counts | ss 0 C | schematic, counter RTL under d_cosim |
+| model_coldstart | power-good within 300 us of a step to 0.70 V, judged on the model | 23.18 us | ss | model |
 
 Trim codes found at 27 C by the benches (ftrim, pgtrim): tt 3 and 8, ss 5 and 5, ff 1 and 10. Each leaves a code to spare at both ends.
 
@@ -83,7 +94,7 @@ Over whole regulation cycles, apart from the bench's start (vout_cycle_min_v and
 
 A few of the plan's internal budgets are missed while every row above is met. At ss 0 C 0.70 V the phase non-overlap is 19.8 ns (budget 8 ns), the diode conduction window is 72.4 % of the half period (budget 75 %) and a phase takes 74 ns from 10 % to 90 % of its swing under load (`make sizing`, extracted chain). The power-good hysteresis is 37 to 41 mV at ss (budget 50 to 80 mV, pg_trim at the process corner; 33 to 44 mV over the 20 seeds). The drawn chain takes 0.056 mm2 against the plan's estimate of 0.05 mm2. The notes in doc/notes/ give the cause of each.
 
-What is not met or not built yet is listed in signoff/pending, which `.ci/run` prints. Regulation from empty stage nodes with a late input (ss, 1 uA) dips below 1.40 V and is listed there with its figure. The whole of `.ci/run` took 18 minutes on 8 cores.
+Every row of the specification is built and met. What is not met is listed in signoff/pending, which `.ci/run` prints: regulation from empty stage nodes with a late input (ss, 1 uA), a case outside the specification's regulation bench, dips below 1.40 V and is listed there with its figure, and the planted fault well_tie_cathode_start stays a listed miss because the cold start survives it (the same patch is caught by input_power). The whole of `.ci/run` took 28 minutes on 8 cores (1675 s, of which 17 minutes went to the specification rows and 10 to the planted faults).
 
 ## Blocks
 
@@ -96,6 +107,8 @@ What is not met or not built yet is listed in signoff/pending, which `.ci/run` p
 | dickson | xschem, Magic Tcl layout | xschem/dickson.sch, layout/dickson.tcl |
 | pg_detector | xschem | xschem/pg_detector.sch |
 | coldstart (top level) | SPICE | spice/coldstart.spice |
+| osc_counter | SystemVerilog, sky130hd | rtl/osc_counter.sv, flow/ |
+| coldstart_model | SystemVerilog, real numbers | model/coldstart_model.sv, model/coldstart_tb.sv |
 
 Sheets under xschem/ that say so are generated by the script of the same name in xschem/generate/. Edit the script and run `make netlists`, which types the sheet out again. The top level is written by hand and carries the pre-layout wire and well loads of the blocks that are not drawn, estimated from the kit's extraction coefficients.
 
@@ -132,6 +145,13 @@ doc/notes/dickson-layout.md gives the drawn structure and the extracted capacita
 | pg_trim | searches pgtrim at 27 C on a slow vout triangle, then measures the thresholds at the run's temperature |
 | regulation_monitor | as regulation in test mode with the ring on clk_out, and reads clk_out while pg is high |
 | recovery | trims, starts in regulation, pulls vout to 0 V through 100 ohm for 2 us after the first pg edge, and runs until the first pg edge with vout above 1.50 V after the release |
+| counter | trims ftrim at 27 C, then in test mode reads the ring through the test mux and level shifter with the counter RTL under d_cosim (Icarus), once with pg low and once with pg high, and compares each code with the clk_out edges inside the window |
+| logic | the counter's self-checking testbench and its reset test, RTL in Icarus, no corner |
+| flow | the counter through the stock OpenROAD flow on sky130hd at its slow and fast corners with a 5 % derate, no corner |
+| model | trims, runs the block simulations that give the model's parameters, runs the model in Icarus and its own transistor cold start, and prints both times and their difference |
+| model_start | as model without the transistor cold start, with the model run to 1000 us |
 | pump (signoff/dickson.toml) | the extracted chain driven by the clock driver from a 6 MHz clock, vout held at 1.85 V, current averaged over whole cycles once the stage nodes have settled |
+
+Runs outside CI that the documents quote: `make trim-procedure` (doc/trim_procedure.md), `make model-sweep` (doc/model_sweep.csv), `make curves` (the datasheet's curves) and `make logic` and `make flow` by hand.
 
 Design-review runs, outside CI: `make welltie`, `make testmode`, `make sizing` (on the extracted chain at ss and ss_caplow), `make climb` (the detector on the chain's fastest climbs) and `make crossings` (each block's shortest bench at the corner crossings, from review/crossings.toml). Their results are kept in doc/design_review.rst and doc/notes/. `make crossings` runs the block benches at the corner crossings of review/crossings.toml, with results in doc/notes/corner-crossings.md.
