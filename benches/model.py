@@ -11,8 +11,8 @@ import numpy as np
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "scripts"))
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 
-from bench import (ROOT, main, osc_deck, osc_frequency, pump_stages, report, say, set_code,
-                   set_temp, strap_lines)
+from bench import (ROOT, detector_deck, main, osc_deck, osc_frequency, pump_stages, report,
+                   say, set_code, set_temp, strap_lines)
 from circuit import STEP_RISE, STEP_START, trim
 from measure import MeasureError, crossings, value_at
 from model_params import (current_table, diode_table, error_pct, parse_model_output,
@@ -59,20 +59,7 @@ SWEEP_LIMIT_US = 1000
 def ring_step_deck(corner):
     """Ring and mux stepped from 0 V, with pg from a source that the bench moves."""
     step = f"pwl(0 0 {STEP_START:g} 0 {STEP_START + STEP_RISE:g} {corner.vdd:g})"
-    return corner.deck("ring_step", [
-        f"vteg teg 0 {step}",
-        f"rteg teg vin {SOURCE_OHMS:g}",
-        "xosc vin 0 pg tmode ftrim2 ftrim1 ftrim0 clk_int ring_osc",
-        "xmux vin 0 clk_int tclk test_en test_ext clk tmode clk_mon test_mux",
-        "* clock driver input and wire",
-        "cclk clk 0 20f",
-        "vpg pg 0 pwl(0 0 1 0)",
-        "rtclk tclk 0 1meg",
-        "rtest_en test_en 0 1meg",
-        "rtest_ext test_ext 0 1meg",
-        *strap_lines("ftrim", 3, "vin"),
-        ".save v(clk_int) v(vin)",
-    ])
+    return osc_deck(corner, "ring_step", step, "pwl(0 0 1 0)", "v(clk_int) v(vin)")
 
 
 def ring_runs(corner, session, code):
@@ -268,28 +255,20 @@ def chain_run(corner, session, code, stages, hold, clock_hz):
             "gap": gap, "iout": iout}
 
 
-def detector_deck(corner, rate):
+def detector_ramp_deck(corner, rate):
     rise = DETECTOR_TOP / rate
     fall = (DETECTOR_TOP - DETECTOR_BOTTOM) / rate
     hold = 2e-6
     points = [(0, 0), (hold, 0), (hold + rise, DETECTOR_TOP), (2 * hold + rise, DETECTOR_TOP),
               (2 * hold + rise + fall, DETECTOR_BOTTOM)]
-    pwl = " ".join(f"{t:.6g} {v:.6g}" for t, v in points)
-    deck = corner.deck(f"detector_{rate:g}", [
-        f"vdrive drive 0 pwl({pwl})",
-        "rdrive drive vout 1k",
-        "xpg vout 0 pgtrim3 pgtrim2 pgtrim1 pgtrim0 pg pg_detector",
-        "* ring stop gate, clock driver latch and wire",
-        "cpg pg 0 30f",
-        *strap_lines("pgtrim", 4, "vout"),
-        ".save v(vout) v(pg) i(vdrive)",
-    ])
+    deck = detector_deck(corner, f"detector_{rate:g}", points, "1k",
+                         saves="v(vout) v(pg) i(vdrive)")
     return deck, points[-1][0], hold + rise
 
 
 def detector_ramp(corner, session, code, rate):
     """Thresholds on one ramp up from 0 V and back down, and the current on the way up."""
-    deck, end, top = detector_deck(corner, rate)
+    deck, end, top = detector_ramp_deck(corner, rate)
     session.load(deck)
     set_temp(session, corner.temp)
     set_code(session, "pgtrim", 4, code)
@@ -341,7 +320,7 @@ def measure_parameters(corner, session, osc_code, pg_code):
     tables = {"ring_hz": ring_table, "detector_amp": detector, "diode_amp": diode}
 
     # Print the block figures
-    report("ring_f_mhz", np.interp(corner.vdd, *zip(*ring_table)) / 1e6)
+    report("ring_f_mhz", clock_hz / 1e6)
     report("ring_start_us", ring_start * 1e6)
     report("ring_restart_ns", ring_restart * 1e9)
     report("stages_n", stages)
@@ -365,14 +344,18 @@ def measure_parameters(corner, session, osc_code, pg_code):
     return scalars, tables
 
 
-def run_model(folder, parameters, limit_us=None):
-    """Compile and run the model on a parameter file; its figures."""
+def compile_model(folder):
     binary = folder / "coldstart_model.vvp"
     sources = [str(ROOT / source) for source in MODEL_SOURCES]
     compiled = subprocess.run(["iverilog", "-g2012", "-o", str(binary), *sources],
                               capture_output=True, text=True)
     if compiled.returncode != 0:
         raise SimulationError(f"iverilog failed: {compiled.stderr.strip()[-500:]}")
+    return binary
+
+
+def run_model(binary, folder, parameters, limit_us=None):
+    """Run the compiled model on a parameter file; its figures."""
     extra = [f"+limit_us={limit_us:g}"] if limit_us else []
     result = subprocess.run(["vvp", "-n", str(binary), f"+params={parameters}", *extra],
                             capture_output=True, text=True)
@@ -386,13 +369,13 @@ def run_model(folder, parameters, limit_us=None):
     return parse_model_output(result.stdout)
 
 
-def sweep_loads(corner, scalars, tables, loads):
+def sweep_loads(corner, binary, scalars, tables, loads):
     """The model at each load, written as rows of sweep.csv in the run folder."""
     rows = []
     for load in loads:
         parameters = corner.dir / f"model_params_{load * 1e9:.0f}na.txt"
         write_parameters(parameters, dict(scalars, iload=load), tables)
-        figures = run_model(corner.dir, parameters, SWEEP_LIMIT_US)
+        figures = run_model(binary, corner.dir, parameters, SWEEP_LIMIT_US)
         t_pg = figures.get("model_t_pg_us")
         peak = figures.get("model_vout_peak_v", figures.get("model_vout_at_pg_v"))
         say(f"load {load * 1e6:g} uA: " + (f"pg at {t_pg:.2f} us" if t_pg is not None
@@ -407,14 +390,15 @@ def run(corner, model_only, loads):
     osc_code, pg_code = trim(corner, session)
     say(f"{corner.name} {corner.temp:g} C, block runs at {corner.vdd:g} V")
     scalars, tables = measure_parameters(corner, session, osc_code, pg_code)
+    binary = compile_model(corner.dir)
     if loads:
-        sweep_loads(corner, scalars, tables, loads)
+        sweep_loads(corner, binary, scalars, tables, loads)
         return
     parameters = corner.dir / "model_params.txt"
     write_parameters(parameters, scalars, tables)
 
     # Cold start in the model; alone, it runs on past the limit so that a late pg still gives a figure
-    figures = run_model(corner.dir, parameters, SWEEP_LIMIT_US if model_only else None)
+    figures = run_model(binary, corner.dir, parameters, SWEEP_LIMIT_US if model_only else None)
     model_t_pg = figures.get("model_t_pg_us")
     if "model_vout_equation_v" in figures:
         report("model_vout_equation_v", figures["model_vout_equation_v"])

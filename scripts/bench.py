@@ -123,20 +123,24 @@ def set_temp(session, temp):
 
 # Oscillator trim
 
-def osc_deck(corner):
-    """ring_osc loaded by the test mux, supplied through the source's 10 ohm."""
-    return corner.deck("osc", [
-        "vteg teg 0 dc 0.8",
+def osc_deck(corner, name="osc", source="dc 0.8", pg_source=None, saves="v(clk_int)"):
+    """ring_osc loaded by the test mux, supplied through the source's 10 ohm. With
+    pg_source, pg comes from a source of that value instead of ground."""
+    pg = "0" if pg_source is None else "pg"
+    pg_lines = [] if pg_source is None else [f"vpg pg 0 {pg_source}"]
+    return corner.deck(name, [
+        f"vteg teg 0 {source}",
         "rteg teg vin 10",
-        "xosc vin 0 0 tmode ftrim2 ftrim1 ftrim0 clk_int ring_osc",
+        f"xosc vin 0 {pg} tmode ftrim2 ftrim1 ftrim0 clk_int ring_osc",
         "xmux vin 0 clk_int tclk test_en test_ext clk tmode clk_mon test_mux",
         "* clock driver input and wire",
         "cclk clk 0 20f",
+        *pg_lines,
         "rtclk tclk 0 1meg",
         "rtest_en test_en 0 1meg",
         "rtest_ext test_ext 0 1meg",
         *strap_lines("ftrim", 3, "vin"),
-        ".save v(clk_int)",
+        f".save {saves}",
     ])
 
 
@@ -188,27 +192,35 @@ def triangle(rate, low=PG_LOW, high=PG_HIGH, hold=PG_HOLD):
     return points, hold + ramp + hold, points[-1][0]
 
 
-def pg_deck(corner):
-    """Detector on a slow triangle of vout from a source with 1 kohm output resistance."""
-    points, top_time, end_time = triangle(PG_RATE)
-    pwl = " ".join(f"{t:.6g} {v:.6g}" for t, v in points)
-    deck = corner.deck("pg", [
-        f"vdrive drive 0 pwl({pwl})",
-        "rdrive drive vout 1k",
+def pwl_points(points):
+    return " ".join(f"{t:.6g} {v:.6g}" for t, v in points)
+
+
+def detector_deck(corner, name, points, ohms, storage=None, saves="v(vout) v(pg)"):
+    """Detector on vout driven along points through ohms, with storage on vout if given."""
+    storage_lines = [] if storage is None else [f"cstore vout 0 {storage:g}"]
+    return corner.deck(name, [
+        f"vdrive drive 0 pwl({pwl_points(points)})",
+        f"rdrive drive vout {ohms}",
+        *storage_lines,
         "xpg vout 0 pgtrim3 pgtrim2 pgtrim1 pgtrim0 pg pg_detector",
         "* ring stop gate, clock driver latch and wire",
         "cpg pg 0 30f",
         *strap_lines("pgtrim", 4, "vout"),
-        ".save v(vout) v(pg)",
+        f".save {saves}",
     ])
-    return deck, top_time, end_time
+
+
+def pg_deck(corner):
+    """Detector on a slow triangle of vout from a source with 1 kohm output resistance."""
+    points, top_time, end_time = triangle(PG_RATE)
+    return detector_deck(corner, "pg", points, "1k"), top_time, end_time
 
 
 def set_triangle(session, rate):
     """Change the rate of the loaded triangle; the circuit keeps its mismatch draw."""
     points, top_time, end_time = triangle(rate)
-    pwl = " ".join(f"{t:.6g} {v:.6g}" for t, v in points)
-    session.command(f"alter @vdrive[pwl] = [ {pwl} ]")
+    session.command(f"alter @vdrive[pwl] = [ {pwl_points(points)} ]")
     return top_time, end_time
 
 

@@ -9,8 +9,8 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 
 from bench import (OSC_CODES, OSC_TARGET_HZ, OSC_TRIM_VIN, PG_CODES, PG_TARGET_V, PG_UNTRIMMED, ROOT,
-                   TRIM_TEMP, Corner, osc_deck, osc_search, pg_search, pg_deck,
-                   pg_thresholds, say, set_code, set_temp, strap_lines)
+                   TRIM_TEMP, Corner, detector_deck, osc_deck, osc_search, pg_search, pg_deck,
+                   pg_thresholds, say, set_code, set_temp)
 from measure import MeasureError, nearest_code
 from ngspice import SimulationError
 from tester import (TCLK_HZ, WINDOW, compile_counter, counter_lines, readings, run_counter,
@@ -91,18 +91,7 @@ def pg_ramp_deck(corner):
     ramp = (PG_RAMP_HIGH - PG_RAMP_LOW) / PG_RAMP_RATE
     top = PG_RAMP_HOLD + ramp
     points = [(0, PG_RAMP_LOW), (PG_RAMP_HOLD, PG_RAMP_LOW), (top, PG_RAMP_HIGH)]
-    pwl = " ".join(f"{t:.6g} {v:.6g}" for t, v in points)
-    deck = corner.deck("procedure_pg", [
-        f"vdrive drive 0 pwl({pwl})",
-        "rdrive drive vout 50",
-        f"cstore vout 0 {STORAGE_F:g}",
-        "xpg vout 0 pgtrim3 pgtrim2 pgtrim1 pgtrim0 pg pg_detector",
-        "* ring stop gate, clock driver latch and wire",
-        "cpg pg 0 30f",
-        *strap_lines("pgtrim", 4, "vout"),
-        ".save v(vout) v(pg)",
-    ])
-    return deck, top
+    return detector_deck(corner, "procedure_pg", points, "50", STORAGE_F), top
 
 
 def pg_code(corner, session):
