@@ -12,7 +12,7 @@ CORNERS := $(patsubst %,$(BUILD)/corners/%.spice,tt ss ff ss_caplow)
 
 all: netlists corners layout lvs rtl
 
-netlists: $(NETLISTS)
+netlists: $(NETLISTS) $(BUILD)/spice/dickson_junction.spice
 
 corners: $(CORNERS)
 
@@ -31,6 +31,10 @@ $(BUILD)/spice/%.spice: xschem/%.sch $(BUILD)/xschemrc
 	@mkdir -p $(BUILD)/spice
 	xschem -n -s -q -x --rcfile $(BUILD)/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory' -o $(BUILD)/spice $<
 	@grep -q '^\.subckt $*' $@ || { echo "netlist of $* has no .subckt"; rm -f $@; exit 1; }
+
+# Sidewall diodes that every run of the extracted chain carries beside it
+$(BUILD)/spice/dickson_junction.spice: $(BUILD)/spice/dickson.spice scripts/junction.py
+	python3 scripts/junction.py $< $@
 
 # Draw the Dickson chain with the kit's device generators
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -98,7 +102,7 @@ CURVE_SIM = signoff sim signoff/siccoldstart.toml -j 2
 curves: netlists layout lvs
 	$(CURVE_SIM) startup --corner tt,ss,ff --at vdd=0.70 --out $(CURVES)/startup
 	$(CURVE_SIM) regulation --corner tt --at vdd=0.80 --at iload=1e-6 --out $(CURVES)/regulation
-	$(CURVE_SIM) osc_trim --corner tt,ss,ff --out $(CURVES)/osc_trim
+	$(CURVE_SIM) osc_trim --corner tt,ss,ff --at sweep=1 --out $(CURVES)/osc_trim
 	$(CURVE_SIM) pg_trim --corner tt,ss,ff --at temp=0,27,70 --samples 0 --out $(CURVES)/pg_trim
 	python3 scripts/curves.py $(CURVES) doc
 
@@ -133,6 +137,29 @@ sizing: netlists corners $(BUILD)/extracted/dickson.spice
 
 $(BUILD)/extracted/dickson.spice: $(BUILD)/layout/dickson.gds $(BUILD)/lvs/dickson.spice
 	signoff extract signoff/dickson.toml dickson
+
+# Ring frequency from 0.55 to 1.00 V at 0, 27 and 70 C and the stopped input current,
+# each corner on its 27 C ftrim code from osc_trim (bits B2 B1 B0)
+RING_CODE_TT ?= 3
+RING_CODE_SS ?= 5
+RING_CODE_FF ?= 1
+.PHONY: ring-supply
+
+# $(1) corner, $(2) its temperature, $(3) its code
+define ring_supply
+	@mkdir -p $(REVIEW)/ring_supply_$(1)
+	sed -e 's/CORNER/$(1)/g' -e 's/TEMP/$(2)/g' \
+	    -e 's/B2/$(if $(filter 4 5 6 7,$(3)),vin,0)/' -e 's/B1/$(if $(filter 2 3 6 7,$(3)),vin,0)/' \
+	    -e 's/B0/$(if $(filter 1 3 5 7,$(3)),vin,0)/' benches/design/ring_osc_supply.sp > $(REVIEW)/ring_supply_$(1)/deck.sp
+	ngspice -b $(REVIEW)/ring_supply_$(1)/deck.sp > $(REVIEW)/ring_supply_$(1)/run.log 2>&1 || { tail -20 $(REVIEW)/ring_supply_$(1)/run.log; exit 1; }
+	@echo "== ring_supply $(1), ftrim $(3)"; grep -E '^(frequency|stopped)' $(REVIEW)/ring_supply_$(1)/run.log
+	@! grep -qiE '^error|no such vector|out of interval|failed' $(REVIEW)/ring_supply_$(1)/run.log || { echo "ring_supply $(1): a measurement failed"; exit 1; }
+endef
+
+ring-supply: netlists corners
+	$(call ring_supply,tt,27,$(RING_CODE_TT))
+	$(call ring_supply,ss,0,$(RING_CODE_SS))
+	$(call ring_supply,ff,70,$(RING_CODE_FF))
 
 # Climb rates: the fastest climb_v_per_us of the recovery bench at each corner
 CLIMB_TT ?= 0.89

@@ -16,8 +16,8 @@ from bench import (ROOT, detector_deck, main, osc_deck, osc_frequency, pump_stag
 from circuit import STEP_RISE, STEP_START, trim
 from measure import MeasureError, crossings, value_at
 from model_params import (current_table, diode_table, error_pct, parse_model_output,
-                          phase_gaps, settled_swing, sustained_start, threshold_and_delay,
-                          write_parameters)
+                          parse_settled_output, phase_gaps, settled_swing, sustained_start,
+                          threshold_and_delay, write_parameters)
 from ngspice import SimulationError
 from sizing import chain_wires, stage_units
 
@@ -30,6 +30,8 @@ RING_POINTS = (0.85, 0.93, 1.0, 1.07)
 RING_CHUNK = 1e-6
 RING_LIMIT = 30e-6
 RING_STEADY = 20
+BOOST_SPAN = 20e-6
+BOOST_EDGES = 8
 PG_HIGH_V = 1.7
 PG_HOLD = 1e-6
 
@@ -62,8 +64,25 @@ def ring_step_deck(corner):
     return osc_deck(corner, "ring_step", step, "pwl(0 0 1 0)", "v(clk_int) v(vin)")
 
 
+def ring_boost(since, period):
+    """Frequency over each group of BOOST_EDGES periods after the start, over the settled
+    frequency (1 / period), from the rising edges' times since the start; back to 1 one
+    group after the last."""
+    since = since[since <= BOOST_SPAN]
+    rows = []
+    for k in range(0, len(since) - BOOST_EDGES, BOOST_EDGES):
+        first, last = since[k], since[k + BOOST_EDGES]
+        rows.append(((first + last) / 2, BOOST_EDGES / (last - first) * period))
+    if len(rows) < 2:
+        raise MeasureError(f"ring gave {len(since)} edges in the {BOOST_SPAN * 1e6:g} us "
+                           "after its start")
+    rows.append((rows[-1][0] + 2 * (rows[-1][0] - rows[-2][0]), 1.0))
+    return rows
+
+
 def ring_runs(corner, session, code):
-    """Frequency table against vin, start delay after the step, restart after pg."""
+    """Frequency table against vin, start delay after the step, restart after pg, and
+    the frequency after the start over the settled one."""
     session.load(osc_deck(corner))
     set_temp(session, corner.temp)
     set_code(session, "ftrim", 3, code)
@@ -94,14 +113,22 @@ def ring_runs(corner, session, code):
         return sustained_start(edges[edges > STEP_START], period, RING_STEADY)
 
     session.command(f"stop when time > {RING_CHUNK:g}")
-    session.tran(0.5e-9, RING_LIMIT)
+    session.tran(0.5e-9, RING_LIMIT + BOOST_SPAN)
     session.run_on(lambda time: time[-1] if steady() is not None
                    else min(time[-1] + RING_CHUNK, RING_LIMIT))
     start = steady()
-    session.clear()
     if start is None:
+        session.clear()
         raise MeasureError(f"ring gave no steady run of {RING_STEADY} edges within "
                            f"{RING_LIMIT * 1e6:g} us")
+
+    # The bias overshoots after the start and settles over microseconds: the frequency
+    # in each window after the start, over the settled frequency at the input
+    session.run_on(lambda time: start + BOOST_SPAN)
+    time = session.vector("time")
+    edges = crossings(time, session.vector("clk_int"), session.vector("vin") / 2, 1)
+    session.clear()
+    boost = ring_boost(edges[edges >= start] - start, period)
 
     # Stop the ring by pg once it runs, then let go
     rise = start + 2e-6
@@ -120,7 +147,7 @@ def ring_runs(corner, session, code):
     stopped = edges[(edges > rise + 2 * period) & (edges < fall)]
     if len(stopped):
         raise MeasureError("ring kept running while pg was high")
-    return table, start - STEP_START, after[0] - (fall + 2.5e-9)
+    return table, start - STEP_START, after[0] - (fall + 2.5e-9), boost
 
 
 def chain_subckt(netlist):
@@ -300,7 +327,7 @@ def detector_runs(corner, session, code):
 def measure_parameters(corner, session, osc_code, pg_code):
     """Every block figure that the model takes, at the corner's temperature and input."""
     stages = pump_stages(corner.netlist)
-    ring_table, ring_start, ring_restart = ring_runs(corner, session, osc_code)
+    ring_table, ring_start, ring_restart, boost = ring_runs(corner, session, osc_code)
     c, cs, c_phase = chain_ac(corner, session, stages)
     diode = diode_sweep(corner, session, corner.netlist)
     clock_hz = np.interp(corner.vdd, *zip(*ring_table))
@@ -317,12 +344,15 @@ def measure_parameters(corner, session, osc_code, pg_code):
         "vth_rise": rise, "vth_fall": fall,
         "pg_delay_rise": rise_delay, "pg_delay_fall": fall_delay,
     }
-    tables = {"ring_hz": ring_table, "detector_amp": detector, "diode_amp": diode}
+    tables = {"ring_hz": ring_table, "detector_amp": detector, "diode_amp": diode,
+              "ring_boost": boost}
 
     # Print the block figures
     report("ring_f_mhz", clock_hz / 1e6)
     report("ring_start_us", ring_start * 1e6)
     report("ring_restart_ns", ring_restart * 1e9)
+    report("ring_boost_peak", max(ratio for _, ratio in boost))
+    report("ring_boost_10us", np.interp(10e-6, *zip(*boost)))
     report("stages_n", stages)
     report("c_pf", c * 1e12)
     report("cs_ff", cs * 1e15)
@@ -354,9 +384,11 @@ def compile_model(folder):
     return binary
 
 
-def run_model(binary, folder, parameters, limit_us=None):
+def run_model(binary, folder, parameters, limit_us=None, settle=False):
     """Run the compiled model on a parameter file; its figures."""
     extra = [f"+limit_us={limit_us:g}"] if limit_us else []
+    if settle:
+        extra.append("+settle")
     result = subprocess.run(["vvp", "-n", str(binary), f"+params={parameters}", *extra],
                             capture_output=True, text=True)
     with open(folder / "model.log", "a") as log:
@@ -366,6 +398,8 @@ def run_model(binary, folder, parameters, limit_us=None):
     for line in result.stdout.splitlines():
         if line.startswith("#"):
             print(line, flush=True)
+    if settle:
+        return parse_settled_output(result.stdout)
     return parse_model_output(result.stdout)
 
 
@@ -410,6 +444,14 @@ def run(corner, model_only, loads):
         report("model_vout_peak_v", figures["model_vout_peak_v"])
     if model_only:
         return
+
+    # Settled chain at the equation's current: its drop, the equation with that drop, the stepped output
+    settled = run_model(binary, corner.dir, parameters, settle=True)
+    if settled:
+        for name in ("model_vt_settled_v", "model_vout_equation_settled_v", "model_vout_settled_v"):
+            report(name, settled[name])
+    else:
+        say("model: vout did not settle, so no settled drop")
 
     # Same cold start on the transistors
     import startup

@@ -13,13 +13,17 @@ Rclk clksrc clk 200
 * phases from the clock driver, pumping
 Vpg pg 0 dc 0
 Xdrv vin 0 clk pg ph1 ph2 clock_driver
-Xpump vin ph1 ph2 vout 0 n1 n2 n3 n4 n5 n6 n7 n8 n9 n10 n11 n12 n13 n14 n15 n16 n17 n18 n19 n20 n21 n22 dickson
+Xpump vin ph1 ph2 vout 0 n1 n2 n3 n4 n5 n6 n7 n8 n9 n10 n11 n12 n13 n14 n15 n16 n17 n18 n19 n20 n21 n22 n23 n24 dickson
+
+* deep n-well sidewall of each island, which the extraction leaves out
+.include build/spice/dickson_junction.spice
+Xjunction vin ph1 ph2 vout 0 n1 n2 n3 n4 n5 n6 n7 n8 n9 n10 n11 n12 n13 n14 n15 n16 n17 n18 n19 n20 n21 n22 n23 n24 dickson_junction
 
 * output held at the top of the regulation window
 Vhold vout 0 dc {vhold}
 
 * start the stage nodes on a staircase near their settled levels
-.ic v(n1)=0.435 v(n2)=0.520 v(n3)=0.605 v(n4)=0.689 v(n5)=0.774 v(n6)=0.859 v(n7)=0.944 v(n8)=1.028 v(n9)=1.113 v(n10)=1.198 v(n11)=1.283 v(n12)=1.367 v(n13)=1.452 v(n14)=1.537 v(n15)=1.622 v(n16)=1.706 v(n17)=1.791 v(n18)=1.876 v(n19)=1.961 v(n20)=2.045 v(n21)=2.130 v(n22)=2.215
+.ic v(n1)=0.435 v(n2)=0.512 v(n3)=0.590 v(n4)=0.667 v(n5)=0.745 v(n6)=0.822 v(n7)=0.899 v(n8)=0.977 v(n9)=1.054 v(n10)=1.132 v(n11)=1.209 v(n12)=1.286 v(n13)=1.364 v(n14)=1.441 v(n15)=1.518 v(n16)=1.596 v(n17)=1.673 v(n18)=1.751 v(n19)=1.828 v(n20)=1.905 v(n21)=1.983 v(n22)=2.060 v(n23)=2.138 v(n24)=2.215
 
 .control
 set num_threads=1

@@ -5,7 +5,8 @@ Before any circuit of siccoldstart was designed, concrete cases were worked
 through its plan at the worst corner. A second reading of the
 plan and the specification added four cases, and a review of the first
 circuit added findings 9 to 17. The counter, the trim procedure and the model
-added findings 18 to 24 as their benches ran. This page keeps each finding,
+added findings 18 to 24 as their benches ran, and the review of the release
+added findings 25 to 41, of which rows 25 to 27, 32 to 35, 38 and 41 stand here. This page keeps each finding,
 the fix that the design carries, and the run that covers it. Figures come from
 the schematic unless a row says otherwise, and each names the run that made it. Figures from ``signoff run`` are those of the run in ``.ci/run``.
 
@@ -316,8 +317,9 @@ Production test and model
 -------------------------
 
 The counter, its flow, the trim procedure and the model were worked through
-with their own benches as they were built. Each row names the run that covers
-it. The counter figures come from the RTL in Icarus or, in the counter bench,
+with their own benches as they were built, and the review of the release
+added findings 32 to 34 on the counter's testbench and the model. Each row
+names the run that covers it. The counter figures come from the RTL in Icarus or, in the counter bench,
 from the RTL under d_cosim against the ring, test mux and level shifter as
 schematics. The model figures come from the model with block parameters of
 the extracted chain.
@@ -413,6 +415,163 @@ the extracted chain.
        specification names.
      - ``make model-sweep`` (doc/model_sweep.csv) and coldstart_0v55 in
        ``signoff run``, which stalls with vout near 1.4 mV at tt.
+   * - 32
+     - A counting error of one passed the counter's testbench, which
+       allowed one count on every measurement.
+     - A counter that counts from one (two loaded on the first clk_out edge
+       of a window) failed only 9 of 1,797 measurements, each with a clk_out
+       edge at the same instant as the opening or closing tclk edge.
+     - medium
+     - The testbench requires the exact edge count unless a rising clk_out
+       edge lies within 2 ns of the opening or closing tclk edge, the
+       aperture of the synchroniser's first flop with the phase flop's
+       clock-to-output. Those measurements keep the allowance of one count
+       and are counted apart.
+     - logic bench (``signoff sim signoff/siccoldstart.toml logic --corner
+       tt``, RTL in Icarus): failures 0, with 114 of 1,797 measurements in
+       the aperture. The planted fault counter_starts_from_one fails
+       logic_bench with 1,639 failures (same command on a copy with the
+       patch applied). doc/notes/osc_counter-handshake.md.
+   * - 33
+     - The model's recipe was chosen on the cases that model_agreement
+       grades.
+     - The ring's start, the swing taken and the hold level of the swing
+       run were chosen on the three cold starts at 0.70 V and 1 uA, and the
+       ss error went from 13.1 to 5.4 % as they changed.
+     - medium
+     - The project row model_agreement_out_of_sample grades the model at
+       1.00 V with no load at ss and ff, a case that chose nothing in it.
+       doc/model.md names the cases of each kind.
+     - ``signoff sim signoff/siccoldstart.toml model --corner ss,ff --at
+       vdd=1.00 --at iload=0``: 4.1 % at ss (4.61 against 4.43 us) and 5.5 %
+       at ff (3.37 against 3.57 us). Outside CI at ss, 0.70 V with no load
+       gives 4.1 % and 1.00 V with 1 uA 2.1 %. Model against extracted
+       chain.
+   * - 34
+     - The printed output equation used the block run's peak diode drop, so
+       it fell below the threshold that the stepped model crosses.
+     - tt 27 C 0.70 V, 1 uA: the equation gives 1.697 V against the rising
+       threshold of 1.708 V, while the model and the transistors assert pg
+       after 11.10 and 11.07 us.
+     - low
+     - The model bench also runs the model to a settled state at the
+       equation's current and prints the middle diode's drop at the end of
+       its window, the equation with that drop and the stepped output.
+     - model bench at 0.70 V (``signoff sim signoff/siccoldstart.toml model
+       --corner tt,ss --at vdd=0.70``): settled drop 0.368 V at tt and
+       0.402 V at ss, against a peak Vt of 0.545 and 0.511 V. With that drop
+       the equation gives 5.759 and 4.286 V, and the stepped chain settles
+       at 5.714 and 4.233 V. Tests test_settled_drop_of_a_sharp_diode and
+       test_settled_drop_below_the_block_vt. doc/model.md.
+
+Release review: the chain's capacitance, the ring and CI
+---------------------------------------------------------
+
+The review of the release added findings 25 to 41. Rows 32 to 34 stand under
+Production test and model. The rows below are the findings that the chain, the
+ring and CI carry. The others belong to the clock path from 0.55 V, the first pg
+edge at the top input and the drawn ring and detector, and are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 22 8 20 20
+
+   * - #
+     - finding
+     - failing case
+     - severity
+     - fix
+     - run and result
+   * - 25
+     - The extracted chain lacked the deep n-well sidewall: Magic's rule
+       for that junction is area-only.
+     - One island (86.4 um2, 41.8 um): extraction 10.4 fF, the kit's
+       ps2dn diode 35.9 fF at ss, 0 C, 1.28 V.
+     - high
+     - scripts/junction.py writes one ps2dn diode per island with the drawn
+       area and perimeter, and every deck that simulates the extraction
+       carries it beside the chain. A chain netlist with neither the
+       schematic's diodes nor extracted capacitance stops the bench. The area
+       term is then counted twice (about 4 % of a stage node), see finding 26.
+     - tests/test_junction.py (each island's junction exactly once, for an
+       extracted and a schematic chain, in the decks the benches write).
+       ``make sizing`` at ss: Cs at n11 80.5 fF without the diodes and
+       116.6 fF with them, a gain of 36.2 fF, of which 31.7 fF is the
+       sidewall (token-area run) and the rest the area term counted again. pump_current in
+       ``signoff run signoff/dickson.toml``. doc/notes/dickson-junction.md.
+   * - 26
+     - A diode of exactly zero area gives nothing in ngspice, with no
+       warning.
+     - Area 0 and perimeter 41.84 um: 0 F.
+     - medium
+     - A token area of 1e-6 um2 first; it stalled ngspice's step control in
+       the cold start at ss, 1.00 V (the kit's model scales its
+       high-injection knee and series resistance with the area), so the
+       diodes now carry the drawn area, and the area term is counted twice,
+       by Magic and by the kit's model, about 4 % of a stage node.
+     - The cold start at ss, 1.00 V with no load finishes (model bench in
+       ``signoff run``, model_agreement_out_of_sample). doc/notes/dickson-junction.md.
+   * - 27
+     - Magic counts metal4 over a MIM top plate as metal4 over its bottom
+       plate.
+     - About 150 fF from each stage node to its own phase, already held by
+       the kit's MIM model.
+     - medium
+     - The top plate's metal4 is a 1.15 um strip over its contacts.
+     - ``signoff extract signoff/dickson.toml dickson``: 13.9 fF (odd nodes)
+       and 17.5 fF (even nodes) from a stage node to its own phase, of which
+       about 14 fF is the strip's artefact, 0.4 % of C. The sizing bench
+       takes C from the MIM units alone. doc/notes/dickson-junction.md.
+   * - 35
+     - The model-moving fault was caught at one corner only.
+     - ring_bias_length: no model figure at ss, while at tt and ff the
+       ring ran at 1.6 and 3.3 MHz and the model's start stayed within
+       300 us.
+     - low
+     - The fault now types the new ring's core resistor units at 585 um in
+       place of 58.5 um, and is aimed at oscillator_trimmed, the shortest
+       bench that catches it with a figure. Its result at each corner is
+       recorded here and in the patch's comment.
+     - ``signoff sim signoff/siccoldstart.toml osc_trim`` and ``model_start``
+       at tt, ss and ff on a patched copy: the trim ends on code 7 at
+       2.35 MHz (tt), 1.60 MHz (ss) and 2.84 MHz (ff), 27 C and 0.80 V, so
+       oscillator_trimmed fails at every corner. model_start stops at every
+       corner with "ring not settled in 30 us" in its block runs, so
+       model_coldstart has no figure anywhere; signoff's fault check counts a
+       row only when it goes from pass to fail, so model_coldstart no longer
+       catches the fault. The faults check of ``signoff run`` in .ci/run.
+   * - 38
+     - CI could not stay within 30 minutes with the new rows.
+     - 1783 s at the release; each whole-circuit run repeated a linear trim
+       search.
+     - medium
+     - Both trim searches bisect (doc/notes/trim-bisection.md). The ring
+       search runs in one transient and carries the ring from code to code,
+       and osc_trim reuses the search's readings at the trim's own
+       conditions. .ci/run prints each phase's time.
+     - The elapsed times that ``.ci/run`` prints for each phase, and the
+       whole run, are given in README.md with the run that made them.
+   * - 41
+     - The ring's frequency did not survive mismatch.
+     - 20 seeds at tt, 27 C, 0.80 V: sigma 26 %, 6 of 20 outside 9 to 11 MHz
+       after trim.
+     - high
+     - Open. A ring whose current is set by arrays of long units, with the
+       beta multiplier's diodes biasing the starve devices directly, met the
+       three rows but was withdrawn: its bias overshoots after a cold start
+       and model_agreement at ff read 30.3 % (20.0 % with the ring's start
+       profile in the model). The released ring stays, and the rows
+       oscillator_trimmed_mismatch, oscillator_trim_code_spare and
+       oscillator_untrimmed_sigma stand in signoff/pending with its
+       figures. doc/notes/ring_osc-mismatch.md.
+     - ``signoff sim signoff/siccoldstart.toml osc_trim --corner tt,ss,ff``
+       (schematic, 20 seeds at each corner): the withdrawn ring gave an
+       untrimmed sigma of 1.23 % at tt and ss and 2.32 % at ff, codes 1 to 5
+       and 9.58 to 10.40 MHz after trim over the 60 seeds. The released
+       ring: untrimmed sigma 26.4 % (tt), 24.0 % (ss) and 27.2 % (ff);
+       codes 0 to 7 with 11 of 20 seeds at an end at each corner; trimmed
+       7.52 to 12.18 MHz (tt), 6.58 to 10.34 MHz (ss) and 8.47 to 13.47 MHz
+       (ff), with 6, 4 and 9 seeds outside 9 to 11 MHz.
 
 Corner crossings
 ----------------

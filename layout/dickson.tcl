@@ -1,6 +1,6 @@
 # Dickson chain layout
 
-set stages 22
+set stages 24
 set pitch 32.2
 set island_y 8.6
 set cap_y [expr {$island_y + 35.3}]
@@ -91,8 +91,16 @@ proc island {k x y} {
 }
 
 # Stage capacitor: two 29 x 29 um MIM units, bottom plate on the phase
+# The top plate's contact and its metal4 are kept to a 1.1 um strip down the
+# middle (ccov 4), because Magic counts metal4 over capm as metal4 over the
+# metal3 plate, a capacitance that the kit's MIM model already holds. Returns
+# the x of the strip, which is the MIM's centre and not the box's.
 proc capacitor {k x y} {
-    device C$k $x $y sky130::sky130_fd_pr__cap_mim_m3_1 C$k w 29 l 29 nx 1 ny 2
+    device C$k $x $y sky130::sky130_fd_pr__cap_mim_m3_1 C$k w 29 l 29 nx 1 ny 2 ccov 4
+    select cell C$k
+    set left [lindex [box values] 0]
+    select clear
+    return [expr {$left / 200.0 + 0.2 + 29 / 2.0}]
 }
 
 load dickson -silent
@@ -117,8 +125,7 @@ for {set k 1} {$k <= $stages + 1} {incr k} {
     if {$k > $stages} continue
 
     # Capacitor, top plate down to the node wire
-    capacitor $k $cx $cap_y
-    set sx [expr {$cx + 2.5}]
+    set sx [capacitor $k $cx $cap_y]
     rect m4 [expr {$sx - 0.5}] [expr {$island_y - 0.5}] [expr {$sx + 0.5}] [expr {$cap_y - 29.0}]
     rect m3 [expr {$sx - 0.5}] [expr {$island_y - 0.5}] [expr {$sx + 0.5}] [expr {$island_y + 0.5}]
     rect via3 [expr {$sx - 0.3}] [expr {$island_y - 0.3}] [expr {$sx + 0.3}] [expr {$island_y + 0.3}]

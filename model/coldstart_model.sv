@@ -17,13 +17,15 @@ module coldstart_model;
   real vth_rise, vth_fall, pg_delay_rise, pg_delay_fall;
   int stages;
 
-  // Tables of the ring frequency, the detector current and the diode current
+  // Tables of the ring frequency, the detector current and the diode current, and the
+  // ring's frequency after its cold start over its settled frequency (optional)
   localparam int RING = 0;
   localparam int DETECTOR = 1;
   localparam int DIODE = 2;
-  real table_x[0:2][0:MAX_POINTS - 1];
-  real table_y[0:2][0:MAX_POINTS - 1];
-  int points[0:2];
+  localparam int BOOST = 3;
+  real table_x[0:3][0:MAX_POINTS - 1];
+  real table_y[0:3][0:MAX_POINTS - 1];
+  int points[0:3];
   real diode_time[0:MAX_POINTS - 1];
 
   // Circuit state
@@ -34,6 +36,9 @@ module coldstart_model;
   real delivered;
   real hold_v;
   logic hold;
+  logic settle;
+  real settle_current;
+  real middle_drop;
   int trace;
   string trace_path;
 
@@ -53,13 +58,13 @@ module coldstart_model;
       $fatal(1);
     end
     stages = 0;
-    for (int k = 0; k < 3; k++) points[k] = 0;
+    for (int k = 0; k < 4; k++) points[k] = 0;
     known = 0;
     vdd = -1;
     while (!$feof(fd)) begin
       status = $fscanf(fd, "%s", key);
       if (status != 1) break;
-      if (key == "ring_hz" || key == "detector_amp" || key == "diode_amp") begin
+      if (key == "ring_hz" || key == "detector_amp" || key == "diode_amp" || key == "ring_boost") begin
         status = $fscanf(fd, "%d", count);
         if (status != 1 || count < 2 || count > MAX_POINTS) begin
           $display("model: curve %s has a bad length", key);
@@ -71,7 +76,8 @@ module coldstart_model;
             $display("model: curve %s ends early", key);
             $fatal(1);
           end
-          curve = key == "ring_hz" ? RING : key == "detector_amp" ? DETECTOR : DIODE;
+          curve = key == "ring_hz" ? RING : key == "detector_amp" ? DETECTOR
+                  : key == "diode_amp" ? DIODE : BOOST;
           table_x[curve][k] = x;
           table_y[curve][k] = y;
         end
@@ -198,6 +204,12 @@ module coldstart_model;
     return lookup(RING, v);
   endfunction
 
+  // The ring's bias overshoots after a cold start and settles over microseconds; the
+  // factor is a function of the time since the ring started, and 1 without a table
+  function automatic real ring_boost(input real since);
+    return points[BOOST] >= 2 ? lookup(BOOST, since) : 1.0;
+  endfunction
+
   function automatic real load_current(input real v);
     real above;
     above = v > 0 ? v : 0;
@@ -206,6 +218,11 @@ module coldstart_model;
 
   function automatic real detector_current(input real v);
     return v > 0 ? lookup(DETECTOR, v) : 0.0;
+  endfunction
+
+  // Middle diode, odd as in the block run that gives vt
+  function automatic int middle_stage;
+    return (stages / 2) % 2 ? stages / 2 : stages / 2 - 1;
   endfunction
 
   // One step of the chain: phase edges, then every diode over its window
@@ -232,7 +249,10 @@ module coldstart_model;
       q = transfer(node[k], node[k + 1], c_node, c_node, window);
       node[k] -= q / c_node;
       node[k + 1] += q / c_node;
-      if (((k % 2) && v_ph1 > 0) || (!(k % 2) && v_ph2 > 0)) drawn += q;
+      if (((k % 2) && v_ph1 > 0) || (!(k % 2) && v_ph2 > 0)) begin
+        drawn += q;
+        if (k == middle_stage()) middle_drop = node[k] - node[k + 1];
+      end
     end
     q = transfer(node[stages], vout, c_node, c_store, window);
     node[stages] -= q / c_node;
@@ -241,13 +261,14 @@ module coldstart_model;
     if (((stages % 2) && v_ph1 > 0) || (!(stages % 2) && v_ph2 > 0)) drawn += q;
 
     // Drain the storage by the load and the detector
-    vout -= (load_current(vout) + detector_current(vout)) * span / c_store;
+    if (settle) vout -= settle_current * span / c_store;
+    else vout -= (load_current(vout) + detector_current(vout)) * span / c_store;
     i_in = drawn / span;
   endtask
 
   // Detector: hysteresis on vout, each edge after its own delay
   task automatic detect;
-    if (hold) return;
+    if (hold || settle) return;
     if (!pg_seen && vout >= vth_rise) begin
       pg_seen = 1;
       pg <= #(pg_delay_rise * 1e9) 1'b1;
@@ -257,21 +278,24 @@ module coldstart_model;
     end
   endtask
 
-  // Output equation of the sizing method at the input, for a pump current
-  function automatic real output_equation(input real iout);
+  // Output equation of the sizing method at the input, for a pump current and diode drop
+  function automatic real output_equation(input real iout, input real drop);
     real c_node, f;
     c_node = c_stage + c_parasitic;
     f = ring_frequency(vdd);
-    return vdd + stages * (v_phi_ratio * vdd * c_stage / c_node - vt) - vt
+    return vdd + stages * (v_phi_ratio * vdd * c_stage / c_node - drop) - drop
            - stages * iout / (f * c_node);
   endfunction
 
   // Cold start: empty nodes, source stepped, ring started after its delay
-  real half, window, now, t_run;
+  real half, window, now, t_run, t_cold;
   initial begin
     load_parameters;
     prepare_diode;
     hold = $value$plusargs("hold_v=%f", hold_v);
+    settle = $test$plusargs("settle");
+    settle_current = iload + detector_current(vth_rise);
+    middle_drop = 0.0;
     trace = 0;
     if ($value$plusargs("trace=%s", trace_path)) trace = $fopen(trace_path, "w");
     for (int k = 0; k <= stages; k++) node[k] = 0.0;
@@ -284,6 +308,7 @@ module coldstart_model;
     pg = 0;
     pg_seen = 0;
     t_run = t_step + ring_start;
+    t_cold = t_run;
     forever begin
       now = $realtime * 1e-9;
       vteg = source_voltage(now);
@@ -294,7 +319,7 @@ module coldstart_model;
         half = 20e-9;
         chain_step(0.0, 0.0, half, half);
       end else begin
-        half = 0.5 / ring_frequency(vin);
+        half = 0.5 / (ring_frequency(vin) * ring_boost(now - t_cold));
         window = half > t_nonoverlap ? half - t_nonoverlap : 0.0;
         if (v_ph1 > 0)
           chain_step(0.0, v_phi_ratio * vin, window, half);

@@ -7,7 +7,8 @@ import sys
 
 import numpy as np
 
-from measure import MeasureError, bits, crossings, nearest_code, settled_frequency, value_at
+from junction import beside_chain
+from measure import MeasureError, bisect_code, bits, crossings, settled_frequency, value_at
 from ngspice import Session, SimulationError
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
@@ -19,6 +20,8 @@ OSC_CODES = range(8)
 OSC_UNTRIMMED = 4
 OSC_CHUNK = 1e-6
 OSC_LIMIT = 30e-6
+OSC_START = 10e-6
+OSC_RUN_LIMIT = 200e-6
 OSC_SETTLED = 0.005
 PG_TARGET_V = 1.70
 PG_CODES = range(16)
@@ -75,7 +78,11 @@ class Corner:
 
     def deck(self, name, lines):
         path = self.dir / f"{name}.sp"
-        text = [f"{name} bench", f".include {self.header}", f".include {self.netlist}"]
+        try:
+            netlist = beside_chain(self.netlist, self.dir)
+        except ValueError as error:
+            raise MeasureError(f"chain netlist: {error}") from error
+        text = [f"{name} bench", f".include {self.header}", f".include {netlist}"]
         text += lines + [".end", ""]
         path.write_text("\n".join(text))
         return path
@@ -144,42 +151,91 @@ def osc_deck(corner, name="osc", source="dc 0.8", pg_source=None, saves="v(clk_i
     ])
 
 
+class OscRun:
+    """One transient that carries the ring from code to code. Its bias settles once,
+    from the start, and each later code only has to settle from the one before."""
+
+    def __init__(self, session, vin):
+        self.session = session
+        self.vin = vin
+        self.started = False
+
+    def frequency(self, periods=8):
+        """Frequency at the codes now set, once the last periods agree with those before."""
+        session = self.session
+        if not self.started:
+            # A fresh start overshoots and may pause on the way back, so wait it out
+            session.command(f"alter vteg dc={self.vin:g}")
+            session.command(f"stop when time > {OSC_START:g}")
+            session.tran(0.5e-9, OSC_RUN_LIMIT)
+            self.started = True
+            after = OSC_START
+        else:
+            after = session.vector("time")[-1]
+            session.command("delete all")
+            session.command(f"stop when time > {after + OSC_CHUNK:g}")
+            session.command("resume")
+        limit = min(after + OSC_LIMIT, OSC_RUN_LIMIT)
+
+        # Extend the record until the last periods agree with the ones before them
+        def next_stop(time):
+            keep = time >= after
+            clock = session.vector("clk_int")[keep]
+            if settled_frequency(time[keep], clock, self.vin / 2, periods, OSC_SETTLED) is not None:
+                return time[-1]
+            return min(time[-1] + OSC_CHUNK, limit)
+
+        time = session.run_on(next_stop)
+        keep = time >= after
+        clock = session.vector("clk_int")[keep]
+        value = settled_frequency(time[keep], clock, self.vin / 2, periods, OSC_SETTLED)
+        if value is None:
+            edges = len(crossings(time[keep], clock, self.vin / 2, 1))
+            raise MeasureError(f"ring not settled in {(limit - after) * 1e6:g} us ({edges} edges)")
+        return value
+
+    def close(self):
+        self.session.clear()
+        self.started = False
+
+
 def osc_frequency(session, vin, periods=8):
-    """Ring frequency at a supply, once its bias has settled after start-up."""
-    session.command(f"alter vteg dc={vin:g}")
-    session.command(f"stop when time > {OSC_CHUNK:g}")
-    session.tran(0.5e-9, OSC_LIMIT)
+    """Ring frequency at a supply from a fresh start, once its bias has settled."""
+    run = OscRun(session, vin)
+    try:
+        return run.frequency(periods)
+    finally:
+        run.close()
 
-    # Extend the record until the last periods agree with the ones before them
-    def next_stop(time):
-        clock = session.vector("clk_int")
-        if settled_frequency(time, clock, vin / 2, periods, OSC_SETTLED) is not None:
-            return time[-1]
-        return min(time[-1] + OSC_CHUNK, OSC_LIMIT)
 
-    time = session.run_on(next_stop)
-    clock = session.vector("clk_int")
-    session.clear()
-    value = settled_frequency(time, clock, vin / 2, periods, OSC_SETTLED)
-    if value is None:
-        edges = len(crossings(time, clock, vin / 2, 1))
-        raise MeasureError(f"ring not settled in {OSC_LIMIT * 1e6:g} us ({edges} edges)")
+def osc_trim_frequency(session, code, run=None):
+    """Frequency at a code at 27 C and 0.80 V, or None where the ring gives none. With a
+    run, the code is taken up by that continuing transient."""
+    set_code(session, "ftrim", 3, code)
+    try:
+        if run is None:
+            set_temp(session, TRIM_TEMP)
+            value = osc_frequency(session, OSC_TRIM_VIN)
+        else:
+            value = run.frequency()
+    except MeasureError as error:
+        say(f"ftrim {code}: no frequency ({error})")
+        return None
+    say(f"ftrim {code}: {value / 1e6:.3f} MHz at 27 C, {OSC_TRIM_VIN} V")
     return value
 
 
 def osc_search(session):
-    """Trim code that brings the ring nearest 10 MHz at 27 C and 0.80 V."""
+    """Trim code that brings the ring nearest 10 MHz at 27 C and 0.80 V; the frequency
+    rises with the code. The search starts from the untrimmed code, so its frequency is
+    always among those read, and it runs in one transient, so the bias settles once."""
     set_temp(session, TRIM_TEMP)
-    found = {}
-    for code in OSC_CODES:
-        set_code(session, "ftrim", 3, code)
-        try:
-            found[code] = osc_frequency(session, OSC_TRIM_VIN)
-        except MeasureError as error:
-            say(f"ftrim {code}: no frequency ({error})")
-            continue
-        say(f"ftrim {code}: {found[code] / 1e6:.3f} MHz at 27 C, {OSC_TRIM_VIN} V")
-    return nearest_code(found, OSC_TARGET_HZ), found
+    run = OscRun(session, OSC_TRIM_VIN)
+    try:
+        return bisect_code(lambda code: osc_trim_frequency(session, code, run), OSC_CODES,
+                           OSC_TARGET_HZ, guess=OSC_UNTRIMMED)
+    finally:
+        run.close()
 
 
 # Power-good trim
@@ -246,53 +302,54 @@ def pg_thresholds(session, top_time, end_time, falling=True):
 
 
 def pg_search(session, top_time, end_time):
-    """Trim code that puts the rising threshold nearest 1.70 V at 27 C.
+    """Trim code that puts the rising threshold nearest 1.70 V at 27 C; the threshold
+    rises with the code.
 
-    Every code is tried on a fast ramp first. Codes near the target are then
-    measured on the slow ramp, which decides, until the nearest slow code has
-    both neighbours measured too. The fast ramp's lag is taken out of the
-    estimates of the codes that were not measured slowly.
+    A bisection on the fast ramp gives the starting code of a second one on the
+    slow ramp, which decides. The fast ramp reads late, so that code is first
+    moved by the lag that the slow ramp shows there, and the slow search then
+    steps out from it until its measured codes lie on both sides of the target.
     """
     set_temp(session, TRIM_TEMP)
 
-    # Coarse pass over every code
-    coarse_top, _ = set_triangle(session, PG_COARSE_RATE)
-    coarse = {}
-    for code in PG_CODES:
+    def measure(code, top, end, label):
         set_code(session, "pgtrim", 4, code)
         try:
-            coarse[code], _ = pg_thresholds(session, coarse_top, None, falling=False)
+            value, _ = pg_thresholds(session, top, end, falling=False)
         except MeasureError as error:
-            say(f"pgtrim {code}: no threshold on the fast ramp ({error})")
-            continue
-        say(f"pgtrim {code}: rising threshold {coarse[code]:.4f} V at 27 C, fast ramp")
+            say(f"pgtrim {code}: no threshold{label} ({error})")
+            return None
+        say(f"pgtrim {code}: rising threshold {value:.4f} V at 27 C{label}")
+        return value
 
-    # Slow passes around the estimate
+    # Estimate on the fast ramp
+    coarse_top, _ = set_triangle(session, PG_COARSE_RATE)
+    try:
+        guess, coarse = bisect_code(lambda code: measure(code, coarse_top, None, ", fast ramp"),
+                                    PG_CODES, PG_TARGET_V)
+    except MeasureError:
+        say("no threshold on the fast ramp, slow ramp from the middle code")
+        guess, coarse = None, {}
+
+    # Decide on the slow ramp, each code measured once
     set_triangle(session, PG_RATE)
-    found = {}
-    tried = set()
-    estimate = dict(coarse)
-    while True:
-        best = nearest_code(estimate, PG_TARGET_V)
-        unmeasured = [code for code in (best - 1, best, best + 1)
-                      if code in PG_CODES and code not in tried]
-        if not unmeasured:
-            break
-        for code in unmeasured:
-            tried.add(code)
-            set_code(session, "pgtrim", 4, code)
-            try:
-                found[code], _ = pg_thresholds(session, top_time, end_time, falling=False)
-            except MeasureError as error:
-                say(f"pgtrim {code}: no threshold ({error})")
-                estimate.pop(code, None)
-                continue
-            say(f"pgtrim {code}: rising threshold {found[code]:.4f} V at 27 C")
-        lags = [coarse[code] - found[code] for code in found if code in coarse]
-        lag = sum(lags) / len(lags) if lags else 0.0
-        estimate = {code: value - lag for code, value in coarse.items()}
-        estimate.update(found)
-    return nearest_code(found, PG_TARGET_V), found
+    slow = {}
+
+    def measure_slow(code):
+        if code not in slow:
+            slow[code] = measure(code, top_time, end_time, "")
+        return slow[code]
+
+    # Move the estimate by the fast ramp's lag at its own code, in code steps
+    if guess is not None and measure_slow(guess) is not None and len(coarse) > 1:
+        low, high = min(coarse), max(coarse)
+        step = (coarse[high] - coarse[low]) / (high - low)
+        if step > 0:
+            moved = guess + round((PG_TARGET_V - slow[guess]) / step)
+            guess = min(max(moved, PG_CODES[0]), PG_CODES[-1])
+
+    code, _ = bisect_code(measure_slow, PG_CODES, PG_TARGET_V, guess=guess)
+    return code, {code: value for code, value in slow.items() if value is not None}
 
 
 def save_waves(corner, name, time, points=4000, **vectors):

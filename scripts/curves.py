@@ -120,7 +120,7 @@ def threshold(runs, out, temperatures=(0, 27, 70)):
 def frequency(runs, out):
     figure, axes = plt.subplots(figsize=SIZE)
     for corner in CORNERS:
-        folder = run_folder(runs, "osc_trim", corner, "_temp_27_vdd_0.8")
+        folder = run_folder(runs, "osc_trim", corner, "_sweep_1.0_temp_27_vdd_0.8")
         pairs = sorted((int(code), float(mhz)) for code, mhz
                        in OSC_CODE.findall((folder / "command.log").read_text()))
         if len(pairs) != 8:

@@ -136,6 +136,65 @@ def nearest_code(values, target):
     return best[0]
 
 
+def bisect_code(measure, codes, target, rising=True, guess=None):
+    """Code whose figure lies nearest the target, for a figure monotonic in the code.
+
+    measure(code) gives the figure, or None where the code gives none, and such a code
+    is passed over. The search narrows the codes down to the two measured ones on
+    either side of the target, by halving, or by doubling steps out from a guessed
+    code first. Returns the code and every figure measured.
+    """
+    codes = sorted(codes)
+    if guess is not None and guess not in codes:
+        raise MeasureError(f"guessed code {guess} is not a code")
+    values = {}
+    skipped = set()
+    below, above = -1, len(codes)
+
+    # Place a code on its side of the target
+    def past(index):
+        code = codes[index]
+        value = measure(code)
+        if value is None or not math.isfinite(value):
+            skipped.add(index)
+            return None
+        values[code] = value
+        return value >= target if rising else value <= target
+
+    walking = guess is not None
+    aim = codes.index(guess) if walking else None
+    first = None
+    step = 1
+    while True:
+        candidates = [index for index in range(below + 1, above) if index not in skipped]
+        if not candidates:
+            break
+        if not walking:
+            aim = (below + above) / 2
+        index = min(candidates, key=lambda position: (abs(position - aim), position))
+        side = past(index)
+        if side is None:
+            continue
+        if side:
+            above = index
+        else:
+            below = index
+
+        # Step away from the guess until the target lies behind
+        if walking:
+            first = side if first is None else first
+            if side == first:
+                aim = index - step if side else index + step
+                step *= 2
+            else:
+                walking = False
+
+    # Nearest of the two codes around the target
+    around = {codes[index]: values[codes[index]] for index in (below, above)
+              if 0 <= index < len(codes)}
+    return nearest_code(around, target), values
+
+
 def bits(code, width):
     """Bits of a code, most significant first."""
     if not 0 <= code < (1 << width):

@@ -52,6 +52,27 @@ def parse_model_output(text):
     raise MeasureError("the model printed neither a pg time nor its highest vout")
 
 
+SETTLED = ("model_settle_us", "model_vt_settled_v", "model_vout_settled_v",
+           "model_vout_equation_settled_v")
+
+
+def parse_settled_output(text):
+    """Figures of a settle run, or an empty dict when vout never settled."""
+    figures = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if match and match.group(1) in SETTLED:
+            figures[match.group(1)] = _finite(match.group(1), match.group(2))
+    if not figures:
+        return {}
+    missing = [name for name in SETTLED if name not in figures]
+    if missing:
+        raise MeasureError(f"the settle run left out {', '.join(missing)}")
+    if not 0 < figures["model_vt_settled_v"] < figures["model_vout_settled_v"]:
+        raise MeasureError("the settled drop is not between 0 V and the settled output")
+    return figures
+
+
 def diode_table(drop, current, floor=1e-12):
     """Rows of a forward diode law, from the first drop where the current passes the floor,
     with the current rising at every row."""

@@ -5,6 +5,7 @@ import argparse
 import math
 import os
 import re
+import shutil
 import subprocess
 import sys
 
@@ -60,9 +61,9 @@ def stages_needed(vin, vout, iout, vphi, c, cs, vt, f, limit=64):
     raise ValueError("no stage count up to %d gives %.3g A at %.2f V" % (limit, iout, vout))
 
 
-def run_deck(folder, root, deck):
+def run_deck(folder, deck):
     print("sizing: running %s" % deck, flush=True)
-    result = subprocess.run(["ngspice", "-b", os.path.join(root, deck)], cwd=folder,
+    result = subprocess.run(["ngspice", "-b", deck], cwd=folder,
                             capture_output=True, text=True)
     if result.returncode != 0:
         sys.stderr.write(result.stdout[-2000:] + result.stderr[-2000:])
@@ -93,22 +94,34 @@ def stage_units(netlist):
 
 
 def prepare(root, folder, corner_name, chain):
-    """Models, cells and the ring's 27 C trim code at the corner, for the sizing decks."""
+    """Models, cells and the ring's 27 C trim code at the corner, for the sizing decks.
+    Returns the code and whether the chain is extracted."""
     sys.path.insert(0, os.path.join(root, "scripts"))
     from bench import Corner, osc_deck, osc_search, strap_lines
+    from junction import beside_chain
     from ngspice import Session
 
     os.makedirs(folder, exist_ok=True)
     header = os.path.join(folder, "corner.spice")
     netlist = os.path.join(folder, "cells.spice")
+    bare = os.path.join(folder, "cells_bare.spice")
     with open(os.path.join(root, "build", "corners", corner_name + ".spice")) as models:
         with open(header, "w") as out:
             out.write(models.read() + ".temp 0\n")
-    with open(netlist, "w") as out:
+    with open(bare, "w") as out:
         for cell in CELLS:
             source = chain if cell == "dickson" else os.path.join(root, "build", "spice", cell + ".spice")
             with open(source) as part:
                 out.write(part.read() + "\n")
+
+    # Give an extracted chain its deep n-well sidewall
+    with_junction = beside_chain(bare, folder)
+    shutil.copyfile(with_junction, netlist)
+    extracted = str(with_junction) != bare
+    if extracted:
+        print("sizing: extracted chain, deep n-well sidewall added beside it", flush=True)
+    else:
+        print("sizing: schematic chain, with its own deep n-well diodes", flush=True)
 
     # Stage wires still estimated, and one stage's own capacitor units
     wires = chain_wires(os.path.join(root, "spice", "coldstart.spice"))
@@ -136,7 +149,7 @@ def prepare(root, folder, corner_name, chain):
         lines.append(" ".join(line.split()[:3] + ["%g" % value]))
     with open(os.path.join(folder, "code.spice"), "w") as out:
         out.write("* ftrim %d straps\n" % code + "\n".join(lines) + "\n")
-    return code
+    return code, extracted
 
 
 def main():
@@ -147,12 +160,25 @@ def main():
                         help="netlist of the dickson cell, schematic or extracted")
     options = parser.parse_args()
     folder = os.path.join(root, "build", "review", "sizing_" + options.corner)
-    prepare(root, folder, options.corner, os.path.abspath(options.chain))
+    _, extracted = prepare(root, folder, options.corner, os.path.abspath(options.chain))
 
     # measure the chain and the node capacitance
-    cap = parse_figures(run_deck(folder, root, "benches/design/sizing_cs.sp"), ["c_pf", "cs_ff"])
-    chain = parse_figures(run_deck(folder, root, "benches/design/sizing_ss.sp"),
+    cs_deck = os.path.join(root, "benches", "design", "sizing_cs.sp")
+    cap = parse_figures(run_deck(folder, cs_deck), ["c_pf", "cs_ff"])
+    chain = parse_figures(run_deck(folder, os.path.join(root, "benches", "design", "sizing_ss.sp")),
                           ["f_hz", "iout_ua", "vin_v", "vphi_v", "vt_v", "nonoverlap_ns", "conduction", "rise_ns"])
+
+    # measure Cs again on the extraction alone, to show what the sidewall adds
+    bare = None
+    if extracted:
+        bare_deck = os.path.join(folder, "sizing_cs_bare.sp")
+        with open(cs_deck) as source:
+            text = source.read()
+        if ".include cells.spice" not in text:
+            raise ValueError("%s does not include cells.spice" % cs_deck)
+        with open(bare_deck, "w") as out:
+            out.write(text.replace(".include cells.spice", ".include cells_bare.spice"))
+        bare = parse_figures(run_deck(folder, bare_deck), ["c_pf", "cs_ff"])
 
     c = cap["c_pf"] * 1e-12
     cs = cap["cs_ff"] * 1e-15
@@ -163,8 +189,12 @@ def main():
     n = stages_needed(chain["vin_v"], VOUT_CHECK, target, **args)
     formula_ua = output_current(chain["vin_v"], VOUT_CHECK, n, **args) * 1e6
 
+    print("vin_v = %.4f" % chain["vin_v"])
     print("vt_v = %.4f" % chain["vt_v"])
     print("cs_ff = %.1f" % cap["cs_ff"])
+    if bare is not None:
+        print("cs_without_sidewall_ff = %.1f" % bare["cs_ff"])
+        print("cs_sidewall_gain_ff = %.1f" % (cap["cs_ff"] - bare["cs_ff"]))
     print("c_pf = %.3f" % cap["c_pf"])
     print("f_hz = %.4g" % chain["f_hz"])
     print("vphi_v = %.4f" % chain["vphi_v"])

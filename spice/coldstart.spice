@@ -11,7 +11,7 @@ xshift vin vddio vss clk_mon clk_out level_shifter
 * pump
 xdrive vin vss clk pg ph1 ph2 clock_driver
 xpump vin ph1 ph2 vout vss n1 n2 n3 n4 n5 n6 n7 n8 n9 n10 n11 n12 n13 n14 n15 n16 n17 n18
-+ n19 n20 n21 n22 dickson
++ n19 n20 n21 n22 n23 n24 dickson
 
 * power-good
 xdetect vout vss pgtrim3 pgtrim2 pgtrim1 pgtrim0 pg pg_detector

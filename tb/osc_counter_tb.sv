@@ -26,6 +26,7 @@ module osc_counter_tb;
 
   int failures = 0;
   int measurements = 0;
+  int aperture_measurements = 0;
 
   // Tester clock
   realtime tclk_period = 1000.0;
@@ -53,6 +54,23 @@ module osc_counter_tb;
   longint tclk_edges = 0;
   always @(posedge clk_out) clk_out_edges++;
   always @(posedge tclk) tclk_edges++;
+
+  // Rising clk_out edges since the last start
+  realtime clk_out_rises[$];
+  always @(posedge clk_out) clk_out_rises.push_back($realtime);
+
+  // The phase steps on a rising tclk edge and phase_meta samples it on a rising clk_out edge,
+  // so a clk_out edge this close to the opening or closing tclk edge may fall either side of
+  // the window in silicon. At the flow's slow corner (ss, 100 C, 1.60 V) the phase flop's
+  // clock-to-output and the synchroniser flop's setup and hold each stay below 1 ns.
+  localparam realtime APERTURE = 2.0;
+
+  function automatic bit in_aperture(input realtime edge_time);
+    foreach (clk_out_rises[k])
+      if (clk_out_rises[k] >= edge_time - APERTURE && clk_out_rises[k] <= edge_time + APERTURE)
+        return 1;
+    return 0;
+  endfunction
 
   // Watch code while ready is high
   logic        ready_last = 1'b0;
@@ -106,6 +124,7 @@ module osc_counter_tb;
 
   // Raise start and return the counts at the edge that opens the window
   task automatic pulse_start(output longint open_clk_out, output longint open_tclk);
+    clk_out_rises.delete();
     raise_start(2);
     @(posedge tclk);
     open_clk_out = clk_out_edges;
@@ -116,15 +135,20 @@ module osc_counter_tb;
     return cycles + 8 + 4 * $rtoi($ceil(clk_out_period / tclk_period));
   endfunction
 
-  // Run one measurement and check its code against the clk_out edges in the window
+  // Run one measurement and check its code against the clk_out edges in the window. The code
+  // must equal the edge count, or be within one of it when a clk_out edge lies in the aperture
+  // of the opening or closing tclk edge.
   task automatic measure(input int cycles, input string label);
     longint open_clk_out, open_tclk, close_clk_out, expected;
+    realtime open_time, close_time;
     int waited, limit;
-    bit closed;
+    bit closed, uncertain;
 
     window = cycles[7:0];
     limit = ready_bound(cycles);
     pulse_start(open_clk_out, open_tclk);
+    open_time = $realtime;
+    close_time = open_time;
     closed = 0;
     close_clk_out = 0;
     waited = 0;
@@ -134,6 +158,7 @@ module osc_counter_tb;
       @(posedge tclk);
       if (tclk_edges == open_tclk + cycles) begin
         close_clk_out = clk_out_edges;
+        close_time = $realtime;
         closed = 1;
       end
       waited++;
@@ -146,11 +171,18 @@ module osc_counter_tb;
 
     measurements++;
     expected = close_clk_out - open_clk_out;
+    uncertain = in_aperture(open_time) || (closed && in_aperture(close_time));
+    if (uncertain) aperture_measurements++;
     if (!(closed && ready === 1'b1)) begin
       fail($sformatf("%s: no ready within %0d tclk cycles", label, limit));
       reset_pulse(20.0);
-    end else if ($isunknown(code) || code > expected + 1 || code + 1 < expected) begin
-      fail($sformatf("%s: code %0d, expected %0d", label, code, expected));
+    end else if ($isunknown(code)) begin
+      fail($sformatf("%s: code %b", label, code));
+    end else if (uncertain && (code > expected + 1 || code + 1 < expected)) begin
+      fail($sformatf("%s: code %0d, expected %0d within one (edge in the aperture)", label, code,
+                     expected));
+    end else if (!uncertain && code != expected) begin
+      fail($sformatf("%s: code %0d, expected exactly %0d", label, code, expected));
     end
   endtask
 
@@ -260,6 +292,7 @@ module osc_counter_tb;
     $display("clk_out stopped: done");
 
     $display("measurements = %0d", measurements);
+    $display("aperture_measurements = %0d", aperture_measurements);
     $display("failures = %0d", failures);
     $finish;
   end

@@ -6,7 +6,7 @@ import subprocess
 
 import pytest
 
-from model_params import parse_model_output, write_parameters
+from model_params import parse_model_output, parse_settled_output, write_parameters
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 SOURCES = [str(ROOT / "model" / name) for name in ("coldstart_model.sv", "coldstart_tb.sv")]
@@ -81,3 +81,24 @@ def test_garbled_file_fails(binary, tmp_path):
                             capture_output=True, text=True)
     assert result.returncode != 0
     assert "model_t_pg_us" not in result.stdout
+
+
+def test_settled_drop_of_a_sharp_diode(binary, tmp_path):
+    result = run(binary, tmp_path, CHAIN, TABLES, "+settle")
+    assert result.returncode == 0, result.stdout + result.stderr
+    figures = parse_settled_output(result.stdout)
+    assert figures["model_vt_settled_v"] == pytest.approx(0.40, abs=0.005)
+    assert figures["model_vout_equation_settled_v"] == pytest.approx(2.6, abs=0.01)
+    # within the ripple of one output step (1 pC on 20 pF)
+    assert figures["model_vout_settled_v"] == pytest.approx(2.6, abs=0.05)
+
+
+def test_settled_drop_below_the_block_vt(binary, tmp_path):
+    # The diode drops 0.30 V while vt says 0.40 V: 1 + 10 (0.8 - 0.3) - 0.3 - 2.0 = 3.7 V
+    tables = dict(TABLES, diode_amp=[(0.300, 1e-15), (0.301, 1e-3), (0.302, 1.0)])
+    result = run(binary, tmp_path, CHAIN, tables, "+settle")
+    figures = parse_settled_output(result.stdout)
+    assert "model_vout_equation_v = 2.6000" in result.stdout
+    assert figures["model_vt_settled_v"] == pytest.approx(0.30, abs=0.005)
+    assert figures["model_vout_equation_settled_v"] == pytest.approx(3.7, abs=0.01)
+    assert figures["model_vout_settled_v"] == pytest.approx(3.7, abs=0.05)

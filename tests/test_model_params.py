@@ -7,8 +7,8 @@ import pytest
 
 from measure import MeasureError
 from model_params import (current_table, diode_table, error_pct, parse_model_output,
-                          phase_gaps, settled_swing, sustained_start, threshold_and_delay,
-                          write_parameters)
+                          parse_settled_output, phase_gaps, settled_swing, sustained_start,
+                          threshold_and_delay, write_parameters)
 
 
 def test_threshold_and_delay_rising():
@@ -57,6 +57,29 @@ def test_parse_model_output_garbled():
         parse_model_output("nothing here\n")
     with pytest.raises(MeasureError):
         parse_model_output("model_t_pg_us = -3\n")
+
+
+SETTLED_TEXT = ("model_vout_equation_v = 1.70\nmodel_settle_us = 140.0\n"
+                "model_vt_settled_v = 0.2100\nmodel_vout_settled_v = 2.2500\n"
+                "model_vout_equation_settled_v = 2.2700\n")
+
+
+def test_parse_settled_output():
+    figures = parse_settled_output(SETTLED_TEXT)
+    assert figures["model_vt_settled_v"] == 0.21
+    assert figures["model_vout_settled_v"] == 2.25
+    assert figures["model_vout_equation_settled_v"] == 2.27
+    assert "model_vout_equation_v" not in figures
+    assert parse_settled_output("# model: vout still moving after 2000 us (1.2 V)\n") == {}
+
+
+def test_parse_settled_output_garbled():
+    with pytest.raises(MeasureError):
+        parse_settled_output(SETTLED_TEXT.replace("0.2100", "low"))
+    with pytest.raises(MeasureError):
+        parse_settled_output(SETTLED_TEXT.replace("model_vout_settled_v = 2.2500\n", ""))
+    with pytest.raises(MeasureError):
+        parse_settled_output(SETTLED_TEXT.replace("0.2100", "2.5000"))
 
 
 def test_diode_table_keeps_conducting_rows():

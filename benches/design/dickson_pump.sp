@@ -16,7 +16,7 @@ Rclk clksrc clk 200
 
 Vpg pg 0 dc 0
 Xdrv vin 0 clk pg ph1 ph2 clock_driver
-Xpump vin ph1 ph2 vout 0 n1 n2 n3 n4 n5 n6 n7 n8 n9 n10 n11 n12 n13 n14 n15 n16 n17 n18 n19 n20 n21 n22 dickson
+Xpump vin ph1 ph2 vout 0 n1 n2 n3 n4 n5 n6 n7 n8 n9 n10 n11 n12 n13 n14 n15 n16 n17 n18 n19 n20 n21 n22 n23 n24 dickson
 
 * storage and load
 Cstore vout 0 20p

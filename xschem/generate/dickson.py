@@ -4,7 +4,7 @@ import sys
 
 from sheet import Sheet
 
-def build(path, n=22, cw=29, cl=29, units=2, dw=10, dl=0.5):
+def build(path, n=24, cw=29, cl=29, units=2, dw=10, dl=0.5):
     s = Sheet()
     for i, p in enumerate(["vin", "ph1", "ph2", "vout", "vss"] + ["n%d" % k for k in range(1, n + 1)]):
         s.port("iopin", p, -400, -600 + 40 * i)

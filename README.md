@@ -6,13 +6,13 @@ siccoldstart is a thermoelectric cold-start macro on SKY130. From a thermoelectr
  TEG --10 ohm-- vin --+-----------------+---------------------------+
                       |                 |                           |
                   ring_osc --clk_int--> test_mux --clk--> clock_driver --ph1,ph2--> dickson --> vout
-                   ^  ^ ftrim[2:0]      ^   |  tmode       ^ pg                      n1..n22    |   20 pF
+                   ^  ^ ftrim[2:0]      ^   |  tmode       ^ pg                      n1..n24    |   20 pF
                    |  +--- tmode -------+   +--> level_shifter --> clk_out (vddio)             |   + load
                    |              tclk, test_en, test_ext (vddio, gates only)                 |
                    +------ pg <------------------------ pg_detector (pgtrim[3:0]) <-----------+
 ```
 
-The ring oscillator clocks a 22-stage Dickson pump of diode-connected low-threshold nfets, each in its own deep n-well, through a two-phase non-overlapping driver. The power-good detector watches vout through a trimmed res_high_po divider. When pg rises, the ring stops (unless test mode is set) and the driver lets the transfer in progress finish and then holds both phases. When vout falls below the lower threshold, pg falls and pumping resumes.
+The ring oscillator clocks a 24-stage Dickson pump of diode-connected low-threshold nfets, each in its own deep n-well, through a two-phase non-overlapping driver. The power-good detector watches vout through a trimmed res_high_po divider. When pg rises, the ring stops (unless test mode is set) and the driver lets the transfer in progress finish and then holds both phases. When vout falls below the lower threshold, pg falls and pumping resumes.
 
 The datasheet is doc/datasheet.md. The trim procedure for the tester is doc/trim_procedure.md, and the model is described in doc/model.md.
 
@@ -56,7 +56,7 @@ The figures below were measured by `.ci/run` on a fresh clone of commit 50f1e50,
 | pg_rise_temperature | 1.50 to 1.85 V at 0 and 70 C | 1.669 to 1.726 V | ff 70 C, ss 0 C | schematic | yes |
 | oscillator_trimmed | 9 to 11 MHz after trim at 27 C, 0.80 V | 9.82 to 10.33 MHz | ff, tt | schematic | yes |
 | oscillator_floor | at least 2 MHz with the 27 C code | 6.94 MHz | ss | schematic | yes |
-| pump_current (signoff/dickson.toml) | at least 1.65 uA into 1.85 V from 0.70 V | 3.57 uA | ss_caplow | extracted chain | yes |
+| pump_current (signoff/dickson.toml) | at least 1.65 uA into 1.85 V from 0.70 V | 3.43 uA | ss_caplow | extracted chain | yes |
 | counter_match | counter code within one count of the clk_out edges | 0 counts | every corner | schematic, counter RTL under d_cosim | yes |
 | model_agreement | model power-good time within 15 % of the transistors | 5.4 % | ss | model against extracted chain | yes |
 | logic_bench | no failure in the counter's self-checking testbench | 0 | none | RTL in Icarus | yes |
@@ -67,9 +67,9 @@ The figures below were measured by `.ci/run` on a fresh clone of commit 50f1e50,
 | coldstart_0v55 (stretch) | pg within 300 us from 0.55 V | no pg, vout 1.4 mV when the start stalls | tt | extracted chain | no |
 | coldstart_fast (stretch) | pg within 80 us | 24.5 us | ss | extracted chain | yes |
 
-pump_current is 5.18, 4.02 and 5.70 uA at tt, ss and ff, and 3.57 uA at the project corner ss_caplow (ss, 0 C, 0.70 V, low resistance and capacitance), where a stage capacitor is smallest. The chain also passes DRC, LVS and extraction in the same run, and its layout fault is caught by LVS.
+pump_current is 5.04, 3.88 and 5.54 uA at tt, ss and ff, and 3.43 uA at the project corner ss_caplow (ss, 0 C, 0.70 V, low resistance and capacitance), where a stage capacitor is smallest. These figures come from `signoff run signoff/dickson.toml` on commit a081f64, which ended with SIGNOFF PASS. That commit draws the chain with 24 stages instead of 22 and simulates its extraction with the kit's deep n-well sidewall beside each island, which Magic's area-only rule leaves out. The chain also passes DRC, LVS and extraction in the same run, and its layout fault is caught by LVS. The whole-circuit rows above come from the 22-stage chain without the sidewall. With both changes, single runs of `signoff sim` on the extracted chain give a cold start of 26.68 us at ss (24.51 us before) and a highest regulated vout of 1.863 V at ss, 1.00 V with no load (1.854 V before).
 
-Untrimmed figures, reported without a limit (schematic): the rising threshold is 1.635 V (ff), 1.702 V (tt) and 1.777 V (ss) at code 8, with 20 seeds at tt giving 1.578 to 1.826 V as mean and 3 sigma; the oscillator runs at 12.34 MHz (ff), 11.00 MHz (tt) and 9.37 MHz (ss) at code 4, 27 C and 0.80 V.
+Untrimmed figures, reported without a limit (schematic): the rising threshold is 1.635 V (ff), 1.702 V (tt) and 1.777 V (ss) at code 8, with 20 seeds at tt giving 1.578 to 1.826 V as mean and 3 sigma; the oscillator runs at 12.34 MHz (ff), 11.00 MHz (tt) and 9.37 MHz (ss) at code 4, 27 C and 0.80 V, and over 20 fixed mismatch seeds at each corner its untrimmed sigma is 26.4 % (tt), 24.0 % (ss) and 27.2 % (ff) of the mean, so the trim leaves 6, 4 and 9 of the 20 seeds outside 9 to 11 MHz (signoff/pending, doc/notes/ring_osc-mismatch.md).
 
 The project adds rows of its own for cases that the design reviews found:
 
@@ -88,11 +88,13 @@ The project adds rows of its own for cases that the design reviews found:
 | counter_match_shifter | counter_match at ss 0 C, vin 0.70 V against vddio 1.98 V | 0 counts | ss 0 C | schematic, counter RTL under d_cosim |
 | model_coldstart | power-good within 300 us of a step to 0.70 V, judged on the model | 23.18 us | ss | model |
 
+The project row model_agreement_out_of_sample (the model's power-good time within 15 % of the transistors at 1.00 V with no load, at ss and ff) came after that run. Its figures, 4.1 % at ss and 5.5 % at ff from `signoff sim signoff/siccoldstart.toml model --corner ss,ff --at vdd=1.00 --at iload=0` (model against extracted chain), are in doc/model.md.
+
 Trim codes found at 27 C by the benches (ftrim, pgtrim): tt 3 and 8, ss 5 and 5, ff 1 and 10. Each leaves a code to spare at both ends.
 
 Over whole regulation cycles, apart from the bench's start (vout_cycle_min_v and vout_cycle_max_v), vout stays between 1.566 and 1.774 V at tt with 1 uA and between 1.523 and 1.854 V over every corner, input and load (extracted chain). The input power is 28.5 uW at 0.80 V with 1 uA.
 
-A few of the plan's internal budgets are missed while every row above is met. At ss 0 C 0.70 V the phase non-overlap is 19.8 ns (budget 8 ns), the diode conduction window is 72.4 % of the half period (budget 75 %) and a phase takes 74 ns from 10 % to 90 % of its swing under load (`make sizing`, extracted chain). The power-good hysteresis is 37 to 41 mV at ss (budget 50 to 80 mV, pg_trim at the process corner; 33 to 44 mV over the 20 seeds). The drawn chain takes 0.056 mm2 against the plan's estimate of 0.05 mm2. The notes in doc/notes/ give the cause of each.
+A few of the plan's internal budgets are missed while every row above is met. At ss 0 C 0.70 V the phase non-overlap is 19.6 ns (budget 8 ns) and the diode conduction window is 72.9 % of the half period (budget 75 %), while a phase takes 3.6 ns from 10 % to 90 % of its swing under load, inside its 7 ns budget (`make sizing`, extracted 24-stage chain). The 74 ns that the sizing bench once reported was timed from a coupling bump on the idle phase to the next edge. The power-good hysteresis is 37 to 41 mV at ss (budget 50 to 80 mV, pg_trim at the process corner; 33 to 44 mV over the 20 seeds). The drawn chain takes 0.061 mm2 against the plan's estimate of 0.05 mm2. The notes in doc/notes/ give the cause of each.
 
 Every row of the specification is built and met. What is not met is listed in signoff/pending, which `.ci/run` prints: regulation from empty stage nodes with a late input (ss, 1 uA), a case outside the specification's regulation bench, dips below 1.40 V and is listed there with its figure, and the planted fault well_tie_cathode_start stays a listed miss because the cold start survives it (the same patch is caught by input_power). The whole of `.ci/run` took 28 minutes on 8 cores (1675 s, of which 17 minutes went to the specification rows and 10 to the planted faults).
 
@@ -112,7 +114,7 @@ Every row of the specification is built and met. What is not met is listed in si
 
 Sheets under xschem/ that say so are generated by the script of the same name in xschem/generate/. Edit the script and run `make netlists`, which types the sheet out again. The top level is written by hand and carries the pre-layout wire and well loads of the blocks that are not drawn, estimated from the kit's extraction coefficients.
 
-The Dickson chain is drawn by layout/dickson.tcl, which Magic runs in batch from `make layout` (build/layout/dickson.gds). `make lvs` writes the netlist that LVS compares, without the schematic's deep n-well diodes, which Magic extracts as capacitance. signoff/dickson.toml signs the chain off on its own (DRC, LVS, capacitance extraction and pump_current), and the whole-circuit benches of signoff/siccoldstart.toml simulate its extraction in place of the schematic. The drawing is 722 x 78 um (56,113 um2), two thirds of it MIM capacitor. `make picture` draws the figure below from the GDS.
+The Dickson chain is drawn by layout/dickson.tcl, which Magic runs in batch from `make layout` (build/layout/dickson.gds). `make lvs` writes the netlist that LVS compares, without the schematic's deep n-well diodes, which Magic extracts as capacitance. signoff/dickson.toml signs the chain off on its own (DRC, LVS, capacitance extraction and pump_current), and the whole-circuit benches of signoff/siccoldstart.toml simulate its extraction in place of the schematic. The drawing is 786 x 78 um (61,119 um2), two thirds of it MIM capacitor. Magic extracts each island's junction to the substrate with its area term only, so every run of the extraction carries the kit's deep n-well diode beside each island, with the drawn perimeter and a token area (scripts/junction.py). `make picture` draws the figure below from the GDS.
 
 ![Dickson chain layout, vin on the left, ph1 bus along the top](doc/dickson_layout.png)
 
@@ -141,17 +143,17 @@ doc/notes/dickson-layout.md gives the drawn structure and the extracted capacita
 | startup | trims both codes at 27 C at its process corner, then steps the source from 0 V to the corner's input in 1 us and runs until 20 us after pg. A start whose vout rises less than 1 mV over 200 cycles of 10 MHz ends there and prints vout_end_v and t_stall_us but no t_pg_us |
 | regulation | trims, then starts with vin present, vout at 1.60 V and the stage nodes on a staircase, and runs until three pg rises. It prints the lowest and highest vout over the whole record, which the rows judge, and over whole regulation cycles (vout_cycle_min_v, vout_cycle_max_v) |
 | regulation_tester | as regulation, with test_en and test_ext high and a 10 MHz tester clock |
-| osc_trim | searches ftrim at 27 C and 0.80 V, then measures the trimmed and untrimmed frequency at the run's conditions |
-| pg_trim | searches pgtrim at 27 C on a slow vout triangle, then measures the thresholds at the run's temperature |
+| osc_trim | searches ftrim at 27 C and 0.80 V by bisection, starting from the untrimmed code 4, in one transient that carries the ring from code to code (a fresh start waits 10 us for the bias before it reads periods), then reads the trimmed and untrimmed frequency at the run's conditions, reusing the search's readings where those are the trim's own. The mismatch rows run it for 20 fixed seeds at each corner. With `--at sweep=1` it also reads the codes that the search passed over, for the datasheet curve |
+| pg_trim | searches pgtrim at 27 C by bisection, on a fast vout triangle first and then on a slow one, which decides, then measures the thresholds at the run's temperature |
 | regulation_monitor | as regulation in test mode with the ring on clk_out, and reads clk_out while pg is high |
 | recovery | trims, starts in regulation, pulls vout to 0 V through 100 ohm for 2 us after the first pg edge, and runs until the first pg edge with vout above 1.50 V after the release |
 | counter | trims ftrim at 27 C, then in test mode reads the ring through the test mux and level shifter with the counter RTL under d_cosim (Icarus), once with pg low and once with pg high, and compares each code with the clk_out edges inside the window |
 | logic | the counter's self-checking testbench and its reset test, RTL in Icarus, no corner |
 | flow | the counter through the stock OpenROAD flow on sky130hd at its slow and fast corners with a 5 % derate, no corner |
-| model | trims, runs the block simulations that give the model's parameters, runs the model in Icarus and its own transistor cold start, and prints both times and their difference |
+| model | trims, runs the block simulations that give the model's parameters, runs the model in Icarus and its own transistor cold start, and prints both times and their difference, and the model's settled diode drop with the output equation it gives |
 | model_start | as model without the transistor cold start, with the model run to 1000 us |
-| pump (signoff/dickson.toml) | the extracted chain driven by the clock driver from a 6 MHz clock, vout held at 1.85 V, current averaged over whole cycles once the stage nodes have settled |
+| pump (signoff/dickson.toml) | the extracted chain, with the deep n-well sidewall beside each island, driven by the clock driver from a 6 MHz clock, vout held at 1.85 V, current averaged over whole cycles once the stage nodes have settled |
 
 Runs outside CI that the documents quote: `make trim-procedure` (doc/trim_procedure.md), `make model-sweep` (doc/model_sweep.csv), `make curves` (the datasheet's curves) and `make logic` and `make flow` by hand.
 
-Design-review runs, outside CI: `make welltie`, `make testmode`, `make sizing` (on the extracted chain at ss and ss_caplow), `make climb` (the detector on the chain's fastest climbs) and `make crossings` (each block's shortest bench at the corner crossings, from review/crossings.toml). Their results are kept in doc/design_review.rst and doc/notes/. `make crossings` runs the block benches at the corner crossings of review/crossings.toml, with results in doc/notes/corner-crossings.md.
+Design-review runs, outside CI: `make welltie`, `make testmode`, `make sizing` (on the extracted chain at ss and ss_caplow), `make climb` (the detector on the chain's fastest climbs), `make ring-supply` (the ring from 0.55 to 1.00 V at 0, 27 and 70 C on each corner's 27 C code, and its input current when stopped) and `make crossings` (each block's shortest bench at the corner crossings, from review/crossings.toml). Their results are kept in doc/design_review.rst and doc/notes/. `make crossings` runs the block benches at the corner crossings of review/crossings.toml, with results in doc/notes/corner-crossings.md.

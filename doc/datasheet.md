@@ -4,13 +4,13 @@ siccoldstart is a thermoelectric cold-start macro on SKY130 (sky130A). It starts
 
 ## Function
 
-A current-starved ring oscillator with a 3-bit frequency trim clocks a two-phase non-overlapping driver, which drives a 22-stage Dickson charge pump of diode-connected low-threshold nfets, each in its own deep n-well with its p-well tied to its gate-drain node. The pump charges vout through an isolation device of the same kind. A Schmitt-trigger detector on a res_high_po divider with a 4-bit tap trim watches vout. When vout passes the rising threshold, pg is asserted, the ring stops and the driver finishes the transfer in progress. When vout falls below the falling threshold, pg is released and the pump restarts from the running bias. The detector holds pg low whenever vout is below the level at which it is valid, so a collapse of vout from any state restarts the pump.
+A current-starved ring oscillator with a 3-bit frequency trim clocks a two-phase non-overlapping driver, which drives a 24-stage Dickson charge pump of diode-connected low-threshold nfets, each in its own deep n-well with its p-well tied to its gate-drain node. The pump charges vout through an isolation device of the same kind. A Schmitt-trigger detector on a res_high_po divider with a 4-bit tap trim watches vout. When vout passes the rising threshold, pg is asserted, the ring stops and the driver finishes the transfer in progress. When vout falls below the falling threshold, pg is released and the pump restarts from the running bias. The detector holds pg low whenever vout is below the level at which it is valid, so a collapse of vout from any state restarts the pump.
 
 ```
  TEG --10 ohm-- vin --+-----------------+---------------------------+
                       |                 |                           |
                   ring_osc --clk_int--> test_mux --clk--> clock_driver --ph1,ph2--> dickson --> vout
-                   ^  ^ ftrim[2:0]      ^   |  tmode       ^ pg                      n1..n22    |   20 pF
+                   ^  ^ ftrim[2:0]      ^   |  tmode       ^ pg                      n1..n24    |   20 pF
                    |  +--- tmode -------+   +--> level_shifter --> clk_out (vddio)             |   + load
                    |              tclk, test_en, test_ext (vddio, gates only)                 |
                    +------ pg <------------------------ pg_detector (pgtrim[3:0]) <-----------+
@@ -45,7 +45,7 @@ The counter's own ports are listed under Test-mode counter.
 | vddio, test_en, test_ext, tclk | -0.3 | 1.98 | V | reach gates only in the vin domain |
 | temperature, operating | 0 | 70 | C | |
 
-The pump can lift an unloaded vout far above its rating. With the detector disabled or failed, the open-circuit output at a 1.00 V input exceeds 7 V by the output equation (22 stages), which destroys the detector and any 1.8 V load. The system must therefore keep the detector trimmed and connected, and should add a clamp on vout if a failure of the detector must be survived.
+The pump can lift an unloaded vout far above its rating. With the detector disabled or failed, the open-circuit output at a 1.00 V input exceeds 7 V by the output equation (24 stages), which destroys the detector and any 1.8 V load. The system must therefore keep the detector trimmed and connected, and should add a clamp on vout if a failure of the detector must be survived.
 
 ## Operating conditions
 
@@ -59,7 +59,7 @@ The pump can lift an unloaded vout far above its rating. With the detector disab
 
 ## Electrical characteristics
 
-Every figure below comes from `signoff run signoff/siccoldstart.toml` (and signoff/dickson.toml for the pump current) in the `.ci/run` of commit 50f1e50 on a fresh clone. The corners are tt (27 C, 0.80 V input, vddio 1.80 V), ss (0 C, 0.70 V, 1.62 V, high resistance and capacitance) and ff (70 C, 1.00 V, 1.98 V, low resistance and capacitance), each with the input and load that a row names and its own 27 C trim codes. Min and max are over the three corners and typ is tt. The source column says what was simulated. "Extracted" is the capacitance extraction of the drawn Dickson chain with the other blocks as schematics, "schematic" is the row's blocks as xschem netlists with junction areas and estimated wire loads, and "model" is the real-number model with parameters from block runs of the same corner.
+Every figure below comes from `signoff run signoff/siccoldstart.toml` in the `.ci/run` of commit 50f1e50 on a fresh clone, except the pump current, which comes from `signoff run signoff/dickson.toml` on commit a081f64. That commit builds the chain with 24 stages instead of 22 and simulates its extraction with the kit's deep n-well sidewall beside each island. With both, the power-good time at ss is 26.68 us and the highest regulated vout at ss, 1.00 V with no load is 1.863 V (single `signoff sim` runs, extracted). The corners are tt (27 C, 0.80 V input, vddio 1.80 V), ss (0 C, 0.70 V, 1.62 V, high resistance and capacitance) and ff (70 C, 1.00 V, 1.98 V, low resistance and capacitance), each with the input and load that a row names and its own 27 C trim codes. Min and max are over the three corners and typ is tt. The source column says what was simulated. "Extracted" is the capacitance extraction of the drawn Dickson chain with the other blocks as schematics, "schematic" is the row's blocks as xschem netlists with junction areas and estimated wire loads, and "model" is the real-number model with parameters from block runs of the same corner.
 
 | parameter | conditions | min | typ | max | unit | limit | source |
 |---|---|---|---|---|---|---|---|
@@ -69,7 +69,7 @@ Every figure below comes from `signoff run signoff/siccoldstart.toml` (and signo
 | regulated vout, lowest | 0.70 and 1.00 V, 0 and 1 uA, from 1.60 V | 1.523 (ff, 1.00 V, 1 uA) | 1.562 | | V | at least 1.40 | extracted |
 | regulated vout, highest | same | | 1.829 | 1.854 (ss, 1.00 V, no load) | V | at most 1.95 | extracted |
 | input power in regulation | 0.80 V, 1 uA | | 28.5 | | uW | at most 60 | extracted |
-| pump current into 1.85 V | 0.70 V, 6 MHz phases | 3.57 (ss, low capacitors) | 5.18 | 5.70 (ff) | uA | at least 1.65 | extracted, signoff/dickson.toml |
+| pump current into 1.85 V | 0.70 V, 6 MHz phases | 3.43 (ss, low capacitors) | 5.04 | 5.54 (ff) | uA | at least 1.65 | extracted, signoff/dickson.toml |
 | rising threshold, trimmed | 27 C | 1.688 (ff) | 1.702 | 1.703 (ss) | V | 1.65 to 1.75 | schematic |
 | rising threshold, trimmed, 20 mismatch seeds | 27 C, tt | 1.688 | | 1.712 | V | 1.65 to 1.75 | schematic |
 | rising threshold, trimmed | 0 and 70 C | 1.669 (ff, 70 C) | 1.684 to 1.718 | 1.726 (ss, 0 C) | V | 1.50 to 1.85 | schematic |
@@ -97,6 +97,24 @@ The codes are set at 27 C by the procedure in doc/trim_procedure.md. The benches
 | ff | 1 | 9.82 MHz | 10 | 1.688 V |
 
 An ftrim step is 0.5 to 0.85 MHz (5 to 8 %), and a pgtrim step 25 mV at vout. Over the 20 mismatch seeds at ss and ff the pgtrim codes run from 3 to 13, so a code is left to spare at each end.
+
+## Ring oscillator over input and temperature
+
+Each corner on its own 27 C code (tt 3, ss 5, ff 1), input behind 10 ohm, pg low, clk_int loaded by the test mux, read over ten periods from 20 us after the step (`make ring-supply`, benches/design/ring_osc_supply.sp, schematic); from 0.55 V over five periods from 60 us, at the corner's own temperature. The stopped current is the input current with pg held high from the step, when only the bias runs.
+
+| corner | temperature | 0.55 V | 0.70 V | 0.80 V | 1.00 V | stopped, 0.80 V | stopped, 1.00 V |
+|---|---|---|---|---|---|---|---|
+| tt | 0 C | | 8.54 MHz | 9.30 MHz | 8.81 MHz | | |
+| tt | 27 C | 6.91 MHz | 9.97 MHz | 10.32 MHz | 9.31 MHz | 0.71 uA | 0.88 uA |
+| tt | 70 C | | 11.63 MHz | 11.45 MHz | 9.95 MHz | | |
+| ss | 0 C | 3.04 MHz | 6.94 MHz | 8.26 MHz | 9.26 MHz | 0.51 uA | 0.64 uA |
+| ss | 27 C | | 8.64 MHz | 9.90 MHz | 10.20 MHz | | |
+| ss | 70 C | | 11.08 MHz | 11.86 MHz | 11.02 MHz | | |
+| ff | 0 C | | 9.16 MHz | 9.06 MHz | 8.02 MHz | | |
+| ff | 27 C | | 10.17 MHz | 9.82 MHz | 8.54 MHz | | |
+| ff | 70 C | 11.09 MHz | 12.21 MHz | 11.53 MHz | 9.75 MHz | 1.36 uA | 1.60 uA |
+
+The ring stays at or below 15 MHz at 1.00 V at every corner and temperature (11.02 MHz at worst, ss 70 C) and runs from 0.55 V at every corner, at 3.04 MHz at ss 0 C once its bias has come up. Over 20 mismatch seeds its untrimmed frequency has a sigma of 24 to 27 % of the mean at 27 C and 0.80 V, so the 3-bit trim does not bring every die within 9 to 11 MHz; signoff/pending lists the two rows and doc/notes/ring_osc-mismatch.md the design that met them and why it was withdrawn.
 
 ## Regulation window
 
@@ -149,13 +167,13 @@ osc_counter is synthesisable SystemVerilog (rtl/osc_counter.sv) for the sky130hd
 | code[15:0] | out | 16 | clk_out rising edges inside the window, stopping at 65535 |
 | ready | out | 1 | high from the capture of code until the next start |
 
-The window crosses into the clk_out domain as a two-bit Gray phase through two flops, and the clk_out side echoes the phase back into tclk through two more. code is taken when the closed phase returns, so it is stable and whole. The synchroniser into the clk_out domain can take a phase step one clk_out edge late, at the opening as at the close, so code can differ by one count from the edges inside the window. The echo back only delays ready. A start during a measurement is ignored. If clk_out does not run, ready stays low until rst_n.
+The window crosses into the clk_out domain as a two-bit Gray phase through two flops, and the clk_out side echoes the phase back into tclk through two more. code is taken when the closed phase returns, so it is stable and whole. The synchroniser into the clk_out domain can take a phase step one clk_out edge late, at the opening as at the close, so code can differ by one count from the edges inside the window when a clk_out edge falls within about 2 ns of the opening or closing tclk edge. Otherwise code equals the edge count. The echo back only delays ready. A start during a measurement is ignored. If clk_out does not run, ready stays low until rst_n.
 
 | check | figure | run |
 |---|---|---|
 | code against the clk_out edges of the transistor ring (counter_match), every corner, pg low and high | 0 counts at tt, ss and ff (codes 52, 35 and 49) | counter bench, d_cosim with Icarus, schematic |
 | same at ss 0 C, vin 0.70 V, vddio 1.98 V (counter_match_shifter) | 0 counts (code 35) | counter bench, schematic |
-| self-checking testbench, 1,797 measurements at 2 to 15 MHz, windows 1 to 256 | 0 failures | logic bench, RTL in Icarus |
+| self-checking testbench, 1,797 measurements at 2 to 15 MHz, windows 1 to 256, exact count unless a clk_out edge lies within 2 ns of the window's tclk edges (114 measurements) | 0 failures | logic bench, RTL in Icarus |
 | outputs unknown after reset | 0 | logic bench, RTL in Icarus |
 | routing and DRC violations after the stock OpenROAD flow | 0 | flow bench, sky130hd |
 | worst setup and hold slack, slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) corners, 5 % derate, both clocks at 50 ns | setup 36.27 ns, hold 0.107 ns | flow bench, sky130hd |

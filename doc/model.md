@@ -6,7 +6,7 @@ The cold-start model (model/coldstart_model.sv) follows the macro from a 1 us in
 
 The source steps from 0 V to the input over 1 us and feeds vin through 10 ohm. vin is the source voltage less 10 ohm times the input current of the half period before, which is the charge the phases and the input diode drew.
 
-The ring runs from its start delay after the step, at the frequency of its table at the present vin, and stops while pg is high. After pg falls it runs again after its restart delay. While the ring is stopped or not yet running, both phases are low and the chain conducts in 20 ns steps.
+The ring runs from its start delay after the step, at the frequency of its table at the present vin times its start factor, and stops while pg is high. The start factor is the ring's frequency after its start over its settled frequency, a table of the time since the start: the ring's bias overshoots after the start-up kick and settles over microseconds (twice the settled frequency at tt and four times at ff for the first microsecond, 1.05 at ss, back to 1 within about 10 us), and the factor runs on through pg, since the bias keeps running. After pg falls it runs again after its restart delay. While the ring is stopped or not yet running, both phases are low and the chain conducts in 20 ns steps.
 
 At each phase edge every stage node moves by C/(C+Cs) of the edge, with the high level of a phase equal to its measured Vphi/vin times vin. Every diode then conducts over the half period less the non-overlap. A diode between capacitances Ca and Cb discharges their difference through its own forward law, so its drop falls from Vd0 to the Vd at which
 
@@ -30,24 +30,34 @@ The detector asserts pg when vout passes its rising threshold and releases it be
 | diode_amp | table of V and A | DC sweep of the chain's input device, well on the anode |
 | vt | V | ring, mux, driver and chain running, output held at 1.85 V through 1 kohm: peak drop of the middle diode |
 | v_phi_ratio, t_nonoverlap | ratio, s | the same run with the output held at 0.85 V, the middle of the climb: median ph1 swing over vin, larger non-overlap at half swing |
+| ring_boost | table of s and ratio | the ring_start run carried on for 20 us: the frequency over each group of eight periods after the start, over the settled frequency at the input, back to 1 after the last group |
 | vth_rise, vth_fall, pg_delay_rise, pg_delay_fall | V, s | detector on ramps of 20 and 200 V/ms from 0 V to 2.0 V and back to 1.2 V, trimmed code |
 | detector_amp | table of V and A | current into the detector on the slow ramp |
 | stages, c_store, r_source, iload | | the netlist's stage ports and the bench's storage, source and load |
 
-Vt is the figure that the sizing equation uses, and the testbench prints that equation at the input, the load and the detector current as `model_vout_equation_v`. The stepping uses the diode's law instead, because the drop at the end of a window is well below the drop at peak current (on the block parameters of the runs below, the equation gives 1.77 V at ss 0 C and 1.70 V at tt, while the stepped chain passes the rising threshold at both).
+Vt is the figure that the sizing equation uses, and the testbench prints that equation at the input, the load and the detector current as `model_vout_equation_v`. The stepping does not use Vt. It uses the diode's law, and the drop at the end of a window is well below the drop at peak current. To show the drop that the stepped chain really has, the model bench runs the model a second time with `+settle`. pg is then ignored and the storage is drained by the equation's current (the load and the detector's current at the rising threshold). Once vout moves less than 0.5 mV in 20 us, the testbench prints the middle diode's drop at the end of its window (`model_vt_settled_v`), the equation with that drop (`model_vout_equation_settled_v`) and the stepped chain's own output (`model_vout_settled_v`). The table below is from one run of `signoff sim signoff/siccoldstart.toml model --corner tt,ss --at vdd=0.70` (model, block parameters on the extracted chain, 1 uA).
+
+| corner | Vt, peak | equation with Vt | settled drop | equation with it | stepped output | rising threshold |
+|---|---|---|---|---|---|---|
+| tt, 27 C | 0.545 V | 1.697 V | 0.368 V | 5.759 V | 5.714 V | 1.708 V |
+| ss, 0 C | 0.511 V | 1.766 V | 0.402 V | 4.286 V | 4.233 V | 1.733 V |
+
+With its own settled drop the equation gives the stepped output within about 50 mV, so the stepped chain obeys the equation, and the equation with the peak Vt is pessimistic. Note that the model limits no stage voltage, and no transistor run checks the settled output above the rising threshold. In the macro, pg stops the ring near 1.7 V. With the output held at 1.85 V the model pumps 6.92 uA at tt and 3.96 uA at ss (`+hold_v=1.85` on the parameter files of the same run), against 7.84 and 5.17 uA from the transistors in the block run that gives Vt.
 
 ## Running it
 
-`signoff sim signoff/siccoldstart.toml model --corner tt` trims at 27 C, runs the block simulations and the model, then the transistor cold start, and prints `model_t_pg_us`, `t_pg_us` and `startup_error_pct`. The bench model_start (`python3 benches/model.py --model-only`) skips the transistor cold start and runs the model to 1000 us, so that a late pg still gives a figure. `make model-sweep` runs the model over inputs of 0.55 to 1.00 V and loads of 0 to 1 uA at tt, ss and ff, two runs at a time, and writes doc/model_sweep.csv.
+`signoff sim signoff/siccoldstart.toml model --corner tt` trims at 27 C, runs the block simulations and the model, then the settle run and the transistor cold start, and prints `model_t_pg_us`, the settled figures, `t_pg_us` and `startup_error_pct`. The bench model_start (`python3 benches/model.py --model-only`) skips the transistor cold start and runs the model to 1000 us, so that a late pg still gives a figure. `make model-sweep` runs the model over inputs of 0.55 to 1.00 V and loads of 0 to 1 uA at tt, ss and ff, two runs at a time, and writes doc/model_sweep.csv.
 
 You can run the model by hand on a parameter file that a bench has written:
 
     iverilog -g2012 -o build/model.vvp model/coldstart_model.sv model/coldstart_tb.sv
     vvp -n build/model.vvp +params=RUN_FOLDER/model_params.txt
 
-`+hold_v=1.85` holds vout at a level and prints the pump current instead, and `+trace=FILE` writes vin, vout, the first, middle and last stage node and pg at every step.
+`+hold_v=1.85` holds vout at a level and prints the pump current instead, `+settle` prints the settled drop and outputs described above, and `+trace=FILE` writes vin, vout, the first, middle and last stage node and pg at every step.
 
 ## Agreement with the transistors
+
+The model's recipe was chosen on the three cold starts at 0.70 V and 1 uA in the first table below, which model_agreement grades. The ring's start factor (ring_boost) came later, and on the same cases: a ring sized for matching, since withdrawn (doc/notes/ring_osc-mismatch.md), overshot after its start and left the model 30.3 % slow at ff and 8.4 % at tt, and the factor was added to follow the ring's own clock; the phase-edge term that was tried with it is not in the model. The out-of-sample cases were run after that choice, with nothing changed for them. The ring's start as the first steady run of edges and the swing as the median high less the median low level were chosen at tt (doc/notes/model-first-cut.md), and the hold level of the swing run (vout at 0.85 V) at ss (doc/notes/model-phase-swing.md). Those figures are in sample, so they show that the recipe fits the cases that chose it and no more.
 
 Each figure below comes from one run of `signoff sim signoff/siccoldstart.toml model --corner CORNER` at 0.70 V and 1 uA. The model's time is from the model with its block parameters, and the transistor time is from the bench's own cold start with the extracted chain. The limit is the specification's 15 %.
 
@@ -56,6 +66,17 @@ Each figure below comes from one run of `signoff sim signoff/siccoldstart.toml m
 | tt, 27 C | 11.10 us | 11.07 us | 0.3 % | 3 min 46 s |
 | ss, 0 C | 23.18 us | 24.51 us | 5.4 % | 5 min 16 s |
 | ff, 70 C | 7.12 us | 7.28 us | 2.1 % | 3 min 52 s |
+
+The project row model_agreement_out_of_sample grades the model out of sample, at 1.00 V with no load, which differs from the cases above in both input and load and chose nothing in the model. It runs at ss, where the recipe moved the error most, and at ff, whose start is the shortest, so that the fixed delays (the ring's start and the detector's delay) weigh most. The two rows marked "outside CI" move one condition at a time at ss. Each figure is from one run of `signoff sim signoff/siccoldstart.toml model --corner CORNER --at vdd=VIN --at iload=LOAD` (model against extracted chain). The same limit of 15 % applies.
+
+| corner | input, load | model t_pg | transistor t_pg | error | bench time |
+|---|---|---|---|---|---|
+| ss, 0 C | 1.00 V, no load | 4.61 us | 4.43 us | 4.1 % | 3 min 18 s |
+| ff, 70 C | 1.00 V, no load | 3.37 us | 3.57 us | 5.5 % | 3 min 2 s |
+| ss, 0 C (outside CI) | 0.70 V, no load | 18.70 us | 19.51 us | 4.1 % | 4 min 26 s |
+| ss, 0 C (outside CI) | 1.00 V, 1 uA | 4.71 us | 4.62 us | 2.1 % | 3 min 50 s |
+
+At 1.00 V the first pg edge comes with vout at 1.92 V at ss on the transistors and 1.91 V in the model, well above the rising threshold of 1.73 V, because the chain climbs fast and the detector's delay (0.41 us at ss) is then worth about 0.2 V. The model gets this right because it applies the delay that the detector's two ramps measure.
 
 ## Sweep over inputs and loads
 
