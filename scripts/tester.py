@@ -93,6 +93,10 @@ def counter_lines(corner, slots, vin, vvp, ftrim_code=None):
     """Ring, test mux and level shifter in test mode, the tester on the pads and the
     counter on clk_out. ftrim is strapped to ftrim_code, or else driven by tester pins
     at the vin level with each slot's code."""
+    # Check the image first, since ngspice can hang on an image Icarus cannot open
+    if not pathlib.Path(vvp).is_file():
+        raise SimulationError(f"co-simulation: no Icarus image {vvp}")
+
     period = 1 / TCLK_HZ
     level = corner.vddio
     half = level / 2

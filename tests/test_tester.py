@@ -141,7 +141,7 @@ def test_counter_reads_an_ideal_ten_megahertz_clock(tmp_path):
 def test_a_vvp_named_without_its_extension_fails(tmp_path):
     result = cosim(tmp_path, "extension")
     assert result.returncode != 0
-    assert "co-simulation" in result.stderr and "mismatched" in result.stderr.lower()
+    assert "co-simulation: no Icarus image" in result.stderr
 
 
 def test_a_wrong_port_count_fails(tmp_path):

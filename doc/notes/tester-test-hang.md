@@ -6,8 +6,8 @@ tests/test_tester.py::test_a_vvp_named_without_its_extension_fails, which runs t
 
 ## Cause
 
-Not found. The test's ngspice run waits on a d_cosim instance whose co-simulator cannot be opened; in the runs that hung, ngspice neither ended nor printed more. This was not run down before the session ended.
+The test's ngspice run waits on a d_cosim instance whose co-simulator cannot open its image. Icarus reports the missing file on the process's stdout and the co-simulator is left with no ports. In the runs that hung, ngspice neither ended nor printed more, so the wait on the co-simulator's start seems to race with its failure. The race inside ngspice's Icarus shim was not run down.
 
 ## Fix
 
-None yet. Until it is mended, `.ci/run` can fail in its test phase with a time-out in this test; a failing run of it is a failure, not a skip.
+scripts/tester.py now checks that the Icarus image exists before it writes a counter deck, and the bench fails at once with "co-simulation: no Icarus image" and the path. The test expects that message. ngspice no longer meets a missing image on any path of the benches, so the hang cannot recur there. A mismatched port list still reaches the co-simulator and still fails by its own message (test_a_wrong_port_count_fails).
