@@ -15,6 +15,7 @@ from measure import MeasureError, crossings, value_at
 PULL_DELAY = 1e-6
 PULL_TIME = 2e-6
 PULL_OHMS = 100
+PULL_EDGE = 10e-9
 SETTLE_LIMIT = 100e-6
 LIMIT = 300e-6
 HOLD = 1e-6
@@ -31,9 +32,15 @@ def pull_lines():
         "csince since 0 1p",
         "rsince since 0 1e12",
         "bsince 0 since i=(v(pg_valid) > 0.1 || v(since) > 1m) && v(since) < 10 ? 1u : 0",
-        f"* storage pulled to 0 V through {PULL_OHMS} ohm for {PULL_TIME * 1e6:g} us",
-        f"bpull vout 0 i=(v(since) > {start:g} && v(since) < {stop:g}) ? v(vout)/{PULL_OHMS} : 0",
+        f"* storage pulled to 0 V through {PULL_OHMS} ohm for {PULL_TIME * 1e6:g} us, each end",
+        f"* of the pull ramped over {PULL_EDGE * 1e9:g} ns",
+        f"bpull vout 0 i=v(vout)/{PULL_OHMS}*{ramp(f'v(since)-{start:g}')}*{ramp(f'{stop:g}-v(since)')}",
     ]
+
+
+def ramp(argument):
+    """0 below zero, 1 above one edge of the timer, linear between."""
+    return f"min(max(({argument})*{1 / (PULL_EDGE * 1e6):g},0),1)"
 
 
 def release_time(time, since):

@@ -82,10 +82,9 @@ def junction_subckt(schematic):
     for name, substrate, well, area, perimeter in wells:
         lines.append(f"{name} {substrate} {well} {DIODE} area={area:g} perim={perimeter:g}")
     lines.append(".ends dickson_junction")
-    # A shunt of 1e12 ohm on every node (1 pA at 1 V) and Gear integration, which does
-    # not ring on the devices' body nodes as the trapezoidal rule did, steady the step
-    # control of the whole-circuit runs that carry these diodes
-    lines.append(f".option rshunt={RSHUNT:g} method=gear")
+    # Shunt every node with 1e12 ohm (1 pA at 1 V), which steadies the step control of the
+    # whole-circuit runs that carry these diodes
+    lines.append(f".option rshunt={RSHUNT:g}")
     return "\n".join(lines) + "\n"
 
 
