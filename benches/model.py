@@ -431,8 +431,8 @@ def run(corner, model_only, loads):
     parameters = corner.dir / "model_params.txt"
     write_parameters(parameters, scalars, tables)
 
-    # Cold start in the model; alone, it runs on past the limit so that a late pg still gives a figure
-    figures = run_model(binary, corner.dir, parameters, SWEEP_LIMIT_US if model_only else None)
+    # Run the model's cold start on past 300 us, so that a late pg still gives a figure
+    figures = run_model(binary, corner.dir, parameters, SWEEP_LIMIT_US)
     model_t_pg = figures.get("model_t_pg_us")
     if "model_vout_equation_v" in figures:
         report("model_vout_equation_v", figures["model_vout_equation_v"])
