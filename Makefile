@@ -6,7 +6,7 @@ export PDK_ROOT
 CELLS := ring_osc clock_driver dickson pg_detector level_shifter test_mux
 BUILD := build
 NETLISTS := $(patsubst %,$(BUILD)/spice/%.spice,$(CELLS))
-CORNERS := $(patsubst %,$(BUILD)/corners/%.spice,tt ss ff ss_caplow)
+CORNERS := $(patsubst %,$(BUILD)/corners/%.spice,tt ss ff sf fs ss_caplow)
 
 .PHONY: all netlists corners layout lvs rtl clean
 

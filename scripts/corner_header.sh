@@ -1,6 +1,6 @@
 #!/bin/sh
 # Corner model header for design benches
-# usage: corner_header.sh tt|ss|ff|ss_caplow > header.spice
+# usage: corner_header.sh tt|ss|ff|sf|fs|ss_caplow > header.spice
 set -e
 corner=$1
 lib=$PDK_ROOT/sky130A/libs.tech/combined
@@ -9,6 +9,7 @@ case $corner in
   tt) rc=nom; rcfile=res_typical__cap_typical ;;
   ss) rc=high; rcfile=res_high__cap_high ;;
   ff) rc=low; rcfile=res_low__cap_low ;;
+  sf|fs) rc=high; rcfile=res_high__cap_high ;;
   ss_caplow) process=ss; rc=low; rcfile=res_low__cap_low ;;
   *) echo "corner_header.sh: unknown corner '$corner'" >&2; exit 2 ;;
 esac
