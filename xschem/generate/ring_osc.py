@@ -9,24 +9,34 @@ LQUIET = 1
 LOUT = 0.5
 
 
-def build(path, stages=5, ratio=8, unit=(2, 1), core_units=10, fixed_units=11,
-          rsegments=8, rlength=60, nbias=(4, 1), starve=((2, 1), (1, 1)),
-          inverter=(1, 0.5), startup=(0.42, 20), divide=0.82, output=(1.5, 0.5)):
+def build(path, stages=3, ratio=8, nunit=(1.5, 8), cunit=(8, 2), punit=(1.5, 6), core=(6, 16),
+          copy=(9, 9), side=(6, 6), fixed_units=10, rlength=43, restorer=(0.42, 0.42),
+          switches=(1, 2), track=(3, 1), kick=(0.42, 4), sense=(1, 1), weak=(0.42, 20),
+          trim_switch=10, output=(1.5, 0.5)):
     s = Sheet()
     ports = [("iopin", "vin"), ("iopin", "vss"), ("ipin", "pg"), ("ipin", "tmode"),
              ("ipin", "ftrim2"), ("ipin", "ftrim1"), ("ipin", "ftrim0"), ("opin", "clk_int")]
     for i, (kind, name) in enumerate(ports):
         s.port(kind, name, -400, -400 + 40 * i)
-    s.text("Bias is a beta multiplier in weak inversion, I = n UT ln(%d) / R, so it runs while the ring is stopped." % ratio, -400, -840)
-    s.text("Trim adds 1, 2 and 4 units to %d fixed units, a step of 5 to 9 %%. The ring diode is %gx the n starve" % (fixed_units, divide), -400, -800)
-    s.text("so that 10 MHz at 27 C takes code 1 at ff, 3 at tt and 5 at ss, each with a code to spare at either end.", -400, -760)
-    s.text("pg reaches nfet gates only. A pfet gate at pg would draw drain leakage (GIDL) with pg above vin.", -400, -720)
-    s.text("The loop NAND holds r0 high while pg is high and tmode is low, so clk_int rests low.", -400, -680)
-    s.text("run follows a falling runr only while the last ring node is low, when r0 is already high.", -400, -640)
+    ncore, pcore = core
+    nside, pside = side
+    s.text("Bias is a beta multiplier in weak inversion, I = n UT ln(%d) / R, so it runs while the ring is stopped." % ratio, -400, -920)
+    s.text("nb biases the n starve devices directly (%d units each, as MNd). MNr copies nb into the p diode pr," % nside, -400, -880)
+    s.text("whose units the p starve devices repeat, so both sides carry the same current from one reference.", -400, -840)
+    s.text("Each stage steers its two starve currents, to the ring node or away (MPx, MNx), so u and d never leave", -400, -800)
+    s.text("saturation and a switch-over moves no charge into the ring node. The two inverters after it square the ramp.", -400, -760)
+    s.text("Once past the trip, MPsp and MNsp snap the node to its rail, so a ramp always starts from a rail and", -400, -720)
+    s.text("the ring cannot settle in its three-edge mode. MNu and MPt load u and d, which follow the node before the trip.", -400, -680)
+    s.text("Trim shorts 1, 2 and 4 of %d resistor units at the ground end, a step of 6 to 10 %%." % (fixed_units + 7), -400, -640)
+    s.text("Start-up: ke sits high from the input step and MNkick pulls pb until nb rises and MNsn takes ke down.", -400, -600)
+    s.text("pg reaches nfet gates only. A pfet gate at pg would draw drain leakage (GIDL) with pg above vin.", -400, -560)
+    s.text("The loop NAND holds r0 high while pg is high and tmode is low, so clk_int rests low. The dump gates", -400, -520)
+    s.text("turn off with run, so a stopped ring draws only the bias. run follows a falling runr only while", -400, -480)
+    s.text("the NAND input is low, when r0 is already rising and no phase is cut short.", -400, -440)
 
     grid = {"x": 0, "y": 0}
 
-    def place(row=None):
+    def place():
         grid["x"] += 220
         if grid["x"] > 6000:
             grid["x"] = 220
@@ -38,51 +48,51 @@ def build(path, stages=5, ratio=8, unit=(2, 1), core_units=10, fixed_units=11,
         s.fet(kind, name, x, y, d, g, src, b, w, l, why)
 
     # Bias core
-    wpu, lpu = unit
-    wnb, lnb = nbias
-    fet("nfet", "MNcore", "nb", "nb", "vss", "vss", wnb, lnb, "weak inversion at 0.3 uA")
-    for k in range(ratio):
-        fet("nfet", "MNk%d" % k, "pb", "nb", "rs0", "vss", wnb, lnb, "copy %d of %d, sets ln(K)" % (k + 1, ratio))
-    for k in range(rsegments):
+    wn, ln = nunit
+    wc, lc = cunit
+    wp, lp = punit
+    nrep, prep = copy
+    for k in range(ncore):
+        fet("nfet", "MNd%d" % k, "nb", "nb", "vss", "vss", wn, ln, "n diode unit %d, 72 um2 with the stage units for 0.7 mV" % (k + 1))
+    for k in range(ratio * ncore):
+        fet("nfet", "MNk%d" % k, "pb", "nb", "rs0", "vss", wn, ln, "pair unit %d, %dx the diode sets ln K" % (k + 1, ratio))
+    for k in range(pcore):
+        fet("pfet", "MPd%d" % k, "pb", "pb", "vin", "vin", wc, lc, "core p unit %d, W/L 64 in all for headroom at ss 0 C" % (k + 1))
+    for k in range(pcore):
+        fet("pfet", "MPm%d" % k, "nb", "pb", "vin", "vin", wc, lc, "mirror unit %d, 256 um2, its error enters I over ln K" % (k + 1))
+
+    # p side reference
+    for k in range(nrep):
+        fet("nfet", "MNr%d" % k, "pr", "nb", "vss", "vss", wn, ln, "copy unit %d of nb, 1.5x the core current" % (k + 1))
+    for k in range(prep):
+        fet("pfet", "MPr%d" % k, "pr", "pr", "vin", "vin", wp, lp, "p diode unit %d, 81 um2 against the stage units" % (k + 1))
+
+    # Core resistor, trim units at the ground end
+    units = fixed_units + 7
+    for k in range(units):
         x, y = place()
         top = "rs%d" % k
-        bottom = "vss" if k == rsegments - 1 else "rs%d" % (k + 1)
-        s.res("R%d" % k, x, y, top, bottom, "vss", 0.35, rlength, "sets core current, segment %d" % (k + 1))
-    for k in range(core_units):
-        fet("pfet", "MPd%d" % k, "pb", "pb", "vin", "vin", wpu, lpu, "mirror diode, unit %d" % (k + 1))
-    for k in range(core_units):
-        fet("pfet", "MPm%d" % k, "nb", "pb", "vin", "vin", wpu, lpu, "mirror output, unit %d" % (k + 1))
+        bottom = "vss" if k == units - 1 else "rs%d" % (k + 1)
+        role = "fixed unit %d" % (k + 1) if k < fixed_units else "trim unit %d" % (k - fixed_units + 1)
+        s.res("R%d" % k, x, y, top, bottom, "vss", 1, rlength, "sets core current, %s" % role)
+    for bit in range(3):
+        first = fixed_units + 2 ** bit - 1
+        top = "rs%d" % first
+        bottom = "vss" if first + 2 ** bit == units else "rs%d" % (first + 2 ** bit)
+        fet("nfet", "MNsw%d" % bit, top, "ftrim%d" % bit, bottom, "vss", trim_switch, LRING, "shorts %d unit(s), on resistance a few %% of one" % 2 ** bit)
 
     # Start-up
-    wsu, lsu = startup
-    fet("pfet", "MPsu0", "sm", "vss", "vin", "vin", wsu, lsu, "weak pull-up, stacked, tens of nA")
-    fet("pfet", "MPsu1", "su", "vss", "sm", "vin", wsu, lsu, "weak pull-up, stacked, tens of nA")
-    fet("nfet", "MNsu", "su", "nb", "vss", "vss", 4 * wnb, lnb, "4x core, sinks the pull-up once running")
-    fet("nfet", "MNkick", "pb", "su", "vss", "vss", 0.42, 1, "pulls mirror gate down while su is high")
-
-    # Trim bits
-    for bit in range(3):
-        fet("pfet", "MPtb%d" % bit, "ftb%d" % bit, "ftrim%d" % bit, "vin", "vin", 0.42, LQUIET, "static, long L for leakage")
-        fet("nfet", "MNtb%d" % bit, "ftb%d" % bit, "ftrim%d" % bit, "vss", "vss", 0.42, LRING, "static trim bit")
-
-    # Trim current into the ring bias
-    for k in range(fixed_units):
-        fet("pfet", "MPf%d" % k, "nt", "pb", "vin", "vin", wpu, lpu, "fixed trim unit %d" % (k + 1))
-    for bit in range(3):
-        for k in range(2 ** bit):
-            fet("pfet", "MPu%d_%d" % (bit, k), "tu%d" % bit, "pb", "vin", "vin", wpu, lpu, "bit %d unit %d" % (bit, k + 1))
-        fet("pfet", "MPsw%d" % bit, "nt", "ftb%d" % bit, "tu%d" % bit, "vin", 1, LQUIET, "off leakage below 1 unit at ff 70 C")
-
-    # Ring bias diodes
-    (wps, lps), (wns, lns) = starve
-    fet("nfet", "MNt", "nt", "nt", "vss", "vss", divide * wns, lns, "%gx ring n starve, sets ring current" % divide)
-    fet("nfet", "MNr", "pr", "nt", "vss", "vss", wns / 2, lns, "half copy to p side, saves bias")
-    fet("pfet", "MPr", "pr", "pr", "vin", "vin", wps / 2, lps, "half of ring p starve")
+    wk, lk = kick
+    ww, lw = weak
+    fet("pfet", "MPw0", "wm", "vss", "vin", "vin", ww, lw, "weak pull-up, stacked, tens of nA")
+    fet("pfet", "MPw1", "ke", "vss", "wm", "vin", ww, lw, "weak pull-up, stacked, tens of nA")
+    fet("nfet", "MNsn", "ke", "nb", "vss", "vss", sense[0], sense[1], "outruns the pull-up once nb rises")
+    fet("nfet", "MNkick", "pb", "ke", "vss", "vss", wk, lk, "pulls pb while ke is high, long for a bounded kick")
 
     # Run enable
     fet("pfet", "MPtm", "tmb", "tmode", "vin", "vin", 0.42, LQUIET, "static, long L for leakage")
     fet("nfet", "MNtm", "tmb", "tmode", "vss", "vss", 0.42, LRING, "static mode")
-    fet("pfet", "MPrun", "runa", "pr", "vin", "vin", 0.42, 1, "bias-limited pull-up, no pg on a pfet gate")
+    fet("pfet", "MPrun", "runa", "pr", "vin", "vin", 0.42, 1, "pull-up limited by pr, no pg on a pfet gate")
     fet("nfet", "MNrun1", "runa", "pg", "xrun", "vss", 0.42, LRING, "pg gate only")
     fet("nfet", "MNrun2", "xrun", "tmb", "vss", "vss", 0.42, LRING, "tmode overrides pg")
     fet("pfet", "MPrb", "runb", "runa", "vin", "vin", 0.42, LQUIET, "long L for leakage")
@@ -90,8 +100,8 @@ def build(path, stages=5, ratio=8, unit=(2, 1), core_units=10, fixed_units=11,
     fet("pfet", "MPrr", "runr", "runb", "vin", "vin", 0.42, LQUIET, "long L for leakage")
     fet("nfet", "MNrr", "runr", "runb", "vss", "vss", 0.42, LRING, "min size")
 
-    # Stop only while r4 is low, so r0 is already high and no phase is cut short
-    last = "r%d" % (stages - 1)
+    # Stop only while the NAND input is low, so r0 is already high and no phase is cut short
+    last = "bb%d" % (stages - 1)
     fet("pfet", "MPsa", "sx", "runr", "vin", "vin", 0.42, LQUIET, "hold latch, long L for leakage")
     fet("pfet", "MPsb", "hold", last, "sx", "vin", 0.42, LRING, "light load on the ring node")
     fet("pfet", "MPsc", "hold", "run", "sx", "vin", 0.42, LQUIET, "hold latch, long L for leakage")
@@ -101,25 +111,49 @@ def build(path, stages=5, ratio=8, unit=(2, 1), core_units=10, fixed_units=11,
     fet("pfet", "MPsr", "run", "hold", "vin", "vin", 1, LQUIET, "drives NAND gates")
     fet("nfet", "MNsr", "run", "hold", "vss", "vss", 0.42, LRING, "drives NAND gates")
 
-    # Ring, a NAND then inverters
-    wpi, wni = inverter
-    nodes = ["r%d" % k for k in range(stages)]
+    # Ring, three current-steering stages, each followed by two inverters
+    wpi, wni = switches
+    wpr, wnr = restorer
     for k in range(stages):
-        a = nodes[k - 1]
-        y = nodes[k]
-        fet("pfet", "MPs%d" % k, "u%d" % k, "pr", "vin", "vin", wps, lps, "starve, mirrors MPr")
-        fet("pfet", "MPi%d" % k, y, a, "u%d" % k, "vin", wpi, LRING, "ring, strong vs. starve at ss")
+        a = "bb%d" % (k - 1) if k else last
+        y = "r%d" % k
+        for u in range(pside):
+            fet("pfet", "MPs%d_%d" % (k, u), "u%d" % k, "pr", "vin", "vin", wp, lp, "p starve unit %d, 2/3 of pr, as the n side" % (u + 1))
+        fet("pfet", "MPi%d" % k, y, a, "u%d" % k, "vin", wpi, LRING, "steers the p current to the ring node")
+        for u in range(nside):
+            fet("nfet", "MNs%d_%d" % (k, u), "d%d" % k, "nb", "vss", "vss", wn, ln, "n starve unit %d, 1:1 with nb" % (u + 1))
         if k == 0:
-            fet("pfet", "MPh%d" % k, y, "run", "u%d" % k, "vin", wpi, LRING, "holds r0 high while stopped")
-            fet("nfet", "MNi%d" % k, y, a, "x%d" % k, "vss", 2 * wni, LRING, "ring, stacked so doubled")
-            fet("nfet", "MNh%d" % k, "x%d" % k, "run", "d%d" % k, "vss", 2 * wni, LRING, "run, stacked so doubled")
+            fet("pfet", "MPh0", y, "run", "u0", "vin", wpi, LRING, "holds r0 high while stopped")
+            fet("nfet", "MNi0", y, a, "x0", "vss", 2 * wni, LRING, "ring, stacked so doubled")
+            fet("nfet", "MNh0", "x0", "run", "d0", "vss", 2 * wni, LRING, "run, stacked so doubled")
         else:
-            fet("nfet", "MNi%d" % k, y, a, "d%d" % k, "vss", wni, LRING, "ring, strong vs. starve at ss")
-        fet("nfet", "MNs%d" % k, "d%d" % k, "nt", "vss", "vss", wns, lns, "starve, mirrors MNt")
+            fet("nfet", "MNi%d" % k, y, a, "d%d" % k, "vss", wni, LRING, "steers the n current from the ring node")
+        fet("pfet", "MPx%d" % k, "vss", "gp%d" % k, "u%d" % k, "vin", wpi, LRING, "steers the p current away, as MPi%d" % k)
+        fet("nfet", "MNx%d" % k, "vin", "gn%d" % k, "d%d" % k, "vss", wni, LRING, "steers the n current away, as MNi%d" % k)
+
+        # Dump gates, one gate later than the input and off while stopped
+        fet("pfet", "MPgp%d_a" % k, "gp%d" % k, a, "vin", "vin", 0.42, LRING, "dump gate")
+        fet("pfet", "MPgp%d_b" % k, "gp%d" % k, "run", "vin", "vin", 0.42, LRING, "dump gate")
+        fet("nfet", "MNgp%d_a" % k, "gp%d" % k, a, "gq%d" % k, "vss", 0.42, LRING, "dump gate")
+        fet("nfet", "MNgp%d_b" % k, "gq%d" % k, "run", "vss", "vss", 0.42, LRING, "dump gate")
+        fet("pfet", "MPgn%d_a" % k, "gm%d" % k, a, "vin", "vin", 0.42, LRING, "dump gate")
+        fet("pfet", "MPgn%d_b" % k, "gn%d" % k, "hold", "gm%d" % k, "vin", 0.42, LRING, "dump gate")
+        fet("nfet", "MNgn%d_a" % k, "gn%d" % k, a, "vss", "vss", 0.42, LRING, "dump gate")
+        fet("nfet", "MNgn%d_b" % k, "gn%d" % k, "hold", "vss", "vss", 0.42, LRING, "dump gate")
+        fet("pfet", "MPsp%d" % k, "sp%d" % k, "b%d" % k, "vin", "vin", 0.42, LRING, "snaps the node high once past the trip")
+        fet("pfet", "MPsq%d" % k, y, a, "sp%d" % k, "vin", 0.42, LRING, "releases the snap when the input turns")
+        fet("nfet", "MNsq%d" % k, y, a, "sn%d" % k, "vss", 0.42, LRING, "releases the snap when the input turns")
+        fet("nfet", "MNsp%d" % k, "sn%d" % k, "b%d" % k, "vss", "vss", 0.42, LRING, "snaps the node low once past the trip")
+        fet("nfet", "MNu%d" % k, "vss", "u%d" % k, "vss", "vss", track[0], track[1], "u charge, slows the ramp where switches are fast")
+        fet("pfet", "MPt%d" % k, "vin", "d%d" % k, "vin", "vin", track[0], track[1], "d charge, slows the ramp where switches are fast")
+        fet("pfet", "MPb%d" % k, "b%d" % k, y, "vin", "vin", wpr, LRING, "squares the ramp, small for crowbar")
+        fet("nfet", "MNb%d" % k, "b%d" % k, y, "vss", "vss", wnr, LRING, "squares the ramp, small for crowbar")
+        fet("pfet", "MPbb%d" % k, "bb%d" % k, "b%d" % k, "vin", "vin", wpr, LRING, "second inverter, sharp edge")
+        fet("nfet", "MNbb%d" % k, "bb%d" % k, "b%d" % k, "vss", "vss", wnr, LRING, "second inverter, sharp edge")
 
     # Output buffer
-    fet("pfet", "MPo1", "ob", nodes[1], "vin", "vin", 0.42, LOUT, "small, L 0.5 for leakage")
-    fet("nfet", "MNo1", "ob", nodes[1], "vss", "vss", 0.42, LRING, "small, slow ring edge")
+    fet("pfet", "MPo1", "ob", "b0", "vin", "vin", 0.42, LOUT, "small, L 0.5 for leakage")
+    fet("nfet", "MNo1", "ob", "b0", "vss", "vss", 0.42, LRING, "small")
     fet("pfet", "MPo2", "clk_int", "ob", "vin", "vin", output[0], LOUT, "mux and 20 fF clk, L 0.5 for leakage")
     fet("nfet", "MNo2", "clk_int", "ob", "vss", "vss", output[1], LRING, "mux and 20 fF clk")
     s.write(path, "xschem/generate/ring_osc.py")
