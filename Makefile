@@ -141,8 +141,8 @@ $(BUILD)/extracted/dickson.spice: $(BUILD)/layout/dickson.gds $(BUILD)/lvs/dicks
 # Ring frequency from 0.55 to 1.00 V at 0, 27 and 70 C and the stopped input current,
 # each corner on its 27 C ftrim code from osc_trim (bits B2 B1 B0)
 RING_CODE_TT ?= 3
-RING_CODE_SS ?= 5
-RING_CODE_FF ?= 1
+RING_CODE_SS ?= 6
+RING_CODE_FF ?= 0
 .PHONY: ring-supply
 
 # $(1) corner, $(2) its temperature, $(3) its code
@@ -160,6 +160,28 @@ ring-supply: netlists corners
 	$(call ring_supply,tt,27,$(RING_CODE_TT))
 	$(call ring_supply,ss,0,$(RING_CODE_SS))
 	$(call ring_supply,ff,70,$(RING_CODE_FF))
+
+# Ring cold start from a 1 us step to 0.70 and 1.00 V at each corner's temperature,
+# each corner on its 27 C ftrim code
+.PHONY: ring-step
+
+# $(1) corner, $(2) its temperature, $(3) its code, $(4) input
+define ring_step
+	@mkdir -p $(REVIEW)/ring_step_$(1)_$(4)
+	sed -e 's/CORNER/$(1)/g' -e 's/TEMP/$(2)/g' -e 's/VIN/$(4)/g' \
+	    -e 's/B2/$(if $(filter 4 5 6 7,$(3)),vin,0)/' -e 's/B1/$(if $(filter 2 3 6 7,$(3)),vin,0)/' \
+	    -e 's/B0/$(if $(filter 1 3 5 7,$(3)),vin,0)/' benches/design/ring_osc_step.sp > $(REVIEW)/ring_step_$(1)_$(4)/deck.sp
+	ngspice -b $(REVIEW)/ring_step_$(1)_$(4)/deck.sp > $(REVIEW)/ring_step_$(1)_$(4)/run.log 2>&1 || { tail -20 $(REVIEW)/ring_step_$(1)_$(4)/run.log; exit 1; }
+	@echo "== ring_step $(1) $(4) V, ftrim $(3)"; grep -E '^(first|window|settled)' $(REVIEW)/ring_step_$(1)_$(4)/run.log
+endef
+
+ring-step: netlists corners
+	$(call ring_step,tt,27,$(RING_CODE_TT),0.70)
+	$(call ring_step,tt,27,$(RING_CODE_TT),1.00)
+	$(call ring_step,ss,0,$(RING_CODE_SS),0.70)
+	$(call ring_step,ss,0,$(RING_CODE_SS),1.00)
+	$(call ring_step,ff,70,$(RING_CODE_FF),0.70)
+	$(call ring_step,ff,70,$(RING_CODE_FF),1.00)
 
 # Climb rates: the fastest climb_v_per_us of the recovery bench at each corner
 CLIMB_TT ?= 0.89

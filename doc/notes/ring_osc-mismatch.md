@@ -1,38 +1,84 @@
-# Ring frequency under mismatch (open)
+# Ring oscillator bias and mismatch
 
-## What was seen
+The ring is three current-steering stages, each followed by two inverters, with its stage currents copied from one matched beta multiplier. The figures below are schematic figures.
 
-osc_trim with 20 fixed seeds at tt (27 C, 0.80 V, schematic, the ring of commit 7383ec9) gave an untrimmed frequency with a sigma of 26.4 % of its mean. The search ended on code 0 or 7 for 11 of the 20 seeds, and 6 seeds stayed outside 9 to 11 MHz after trim (7.52 to 12.18 MHz). At ss, 0 C and 0.55 V that ring did not oscillate.
+## Design
 
-## Cause
+The bias core is a beta multiplier in weak inversion, I = n UT ln(8) / R. Its n diode nb (MNd, six units of 1.5/8 um) biases the n starve devices of every stage directly, six units each, so that the n stage current equals the core current. MNr (nine units) copies nb into a p diode pr (MPr, nine units of 1.5/6 um), and every stage repeats six of those p units, so that the p stage current is the same share of the same reference. Neither side follows the nfet-pfet balance of the corner. The core's own p mirror (MPd and MPm, sixteen units of 8/2 um each, W/L 64 in all) is wide so that it keeps its headroom at ss, 0 C and 0.70 V, and its ratio error enters the current divided by ln 8.
 
-The ring's current was copied into every stage through single weak-inversion diodes of about 1 um2 (MNt on the n side, MNr and MPr on the p side). By Pelgrom's rule (Avt 5.5 mV um for nfet_01v8_lvt and 10.9 mV um for pfet_01v8_lvt, from the kit's mismatch parameters) such a device has a threshold sigma of 5 to 11 mV, and in weak inversion a threshold error moves its current by dVt / (n UT), about 3 % per mV. Each of these diodes moves every stage at once, so their errors do not average over the ring. The starve devices of 1 and 2 um2 added an error of their own that averages only over the five stages.
+| group | devices | unit W/L (um) | area | threshold sigma |
+|---|---|---|---|---|
+| n diode, nb | MNd x6 | 1.5/8 | 72 um2 | 0.64 mV |
+| pair, K = 8 | MNk x48 | 1.5/8 | 576 um2 | 0.23 mV |
+| core p mirror | MPd x16, MPm x16 | 8/2 | 256 um2 each | 0.87 mV each |
+| copy to the p side | MNr x9 | 1.5/8 | 108 um2 | 0.53 mV |
+| p diode, pr | MPr x9 | 1.5/6 | 81 um2 | 1.54 mV |
+| n starve, per stage | MNs x6 | 1.5/8 | 72 um2 | 0.64 mV |
+| p starve, per stage | MPs x6 | 1.5/6 | 54 um2 | 1.89 mV |
+| core resistor | R0..R16 | res_high_po 1/43 | 17 units | |
 
-## Where it stands
+Each stage steers its two starve currents either to the ring node (MPi, MNi) or away to the opposite rail (MPx, MNx). The steering pairs are matched and their gates swing rail to rail, so the starve drains u and d stay at one voltage through a switch-over and the large starve devices never leave saturation. The dump gates are a NAND and a NOR with run, one gate later than the input, so a stopped ring draws only its bias. After the trip of its squaring inverter, MPsp and MNsp snap the ring node to its rail, so every ramp starts from a rail. MNu and MPt load u and d, which follow the ring node over the last part of its ramp. The period is then set by the charge that the node and those loads take to the trip, over the stage current.
 
-The ring on the sheet is the released one. Its mismatch rows stand in signoff/pending with these figures (`signoff sim signoff/siccoldstart.toml osc_trim --corner tt,ss,ff`, schematic, 20 fixed seeds at 27 C and 0.80 V for each corner):
+The core resistor has 10 fixed units and 7 trim units of res_high_po (W 1 um, L 43 um). The nfet switches MNsw0..2, with their gates on ftrim, short 1, 2 and 4 trim units at the ground end, so the frequency rises with the code in steps of 6 to 10 %. Code 4 is the untrimmed code.
 
-| corner | untrimmed sigma / mean | ftrim codes | seeds on code 0 or 7 | trimmed | outside 9 to 11 MHz |
-|---|---|---|---|---|---|
-| tt | 26.4 % | 0 to 7 | 11 | 7.52 to 12.18 MHz | 6 |
-| ss | 24.0 % | 0 to 7 | 11 | 6.58 to 10.34 MHz | 4 |
-| ff | 27.2 % | 0 to 7 | 11 | 8.47 to 13.47 MHz | 9 |
+The start-up node ke follows the input step through its weak stacked pull-up (MPw0, MPw1). While ke is high, MNkick (0.42/4 um) pulls the core's p node pb down. Once nb has risen, MNsn pulls ke low and the kick ends, before the ring has run many cycles, so the ring approaches its settled frequency from below.
 
-The osc_trim search runs in one transient and carries the ring from code to code (OscRun in scripts/bench.py); that came with the design below and stays.
+The stop and run latch is the released one. The loop NAND of stage 0 holds r0 high through its starved pull-up MPh0 while pg is high and tmode is low, and run follows a falling runr only while the NAND input (bb2) is low.
 
-## A ring sized for matching, designed and withdrawn
+## Results
 
-The design below met the three mismatch rows at tt, ss and ff in osc_trim (schematic), but its bias overshoots after a cold start and the model no longer agreed with the transistors at ff (below), so the sheet is back at the ring of commit 7383ec9 and the mismatch rows stand in signoff/pending. The design is kept here so that it can be taken up again with a start-up that does not overshoot.
+`signoff sim signoff/siccoldstart.toml osc_trim --corner tt --samples 20` (schematic, 20 fixed seeds, 27 C, 0.80 V):
 
-The hops MNt, MNr and MPr are gone. The beta multiplier's own diodes bias the starve devices: nb (six MNc units, 4/8) drives the n starve devices and pb (twelve MPd units, 2/16) the p starve devices. Every device that sets the ring current is an array of the same long unit as its mirror input, so a stage's starve devices are three n units and six p units. The threshold sigma is then 0.4 mV for the n diode array and the pair device MNk, 0.6 mV for the p diode array and its mirror output, and 0.6 and 0.8 mV for the starve devices of one stage. The trim shorts 1, 2 and 4 units of the core resistor with nfet switches whose gates sit on ftrim, so the trim inverters are gone too. The core resistor has 10 fixed units and 7 trim units of res_high_po, W 1 and L 58.5 um.
+| corner | untrimmed, code 4 | sigma / mean | ftrim codes | trimmed |
+|---|---|---|---|---|
+| tt | 9.74 to 11.08 MHz | 3.29 % | 2 to 4 | 9.67 to 10.31 MHz |
 
-The ring inverters are at L 0.5 um, where the specification's block list names L 0.35 um. At L 0.35 the lvt thresholds roll off, so at ff Vtn + |Vtp| falls below the input; both devices of a stage then carry the starve current together and the ring stalls, at ff and low codes, at a third of its frequency or less (attempts below). At L 0.5 that does not happen at any corner that was run.
+Nominal devices at 27 C and 0.80 V (osc_trim at tt, ss and ff with no samples, and the same search through scripts/bench.py at sf and fs):
 
-The bias of that ring has several picofarads on pb and settles over about 12 us from a cold start at tt, with an overshoot to twice the final frequency, and at ff, 70 C and 1.00 V it pauses near 8 MHz on its way to 13.6 MHz. The osc_trim search therefore runs in one transient and carries the ring from code to code (OscRun in scripts/bench.py): a fresh start waits 10 us before it reads any period, and a later code only has to settle from the code before. That part stays, with the released ring.
+| corner | untrimmed, code 4 | ftrim code | trimmed |
+|---|---|---|---|
+| tt | 10.39 MHz | 3 | 9.71 MHz |
+| ss | 8.58 MHz | 6 | 9.75 MHz |
+| ff | 12.53 MHz | 0 or 1 | 9.98 MHz at code 0 |
+| sf | SF_F | SF_CODE | SF_T |
+| fs | FS_F | FS_CODE | FS_T |
 
-## Result of the withdrawn design
+The untrimmed frequency spans 1.55 from fs to ff. Most of it is the core resistor: res_high_po moves by 14 % either way between its corners (325 +/- 45 ohm/sq), and the core current follows it (54 nA a diode unit at ss, 80 nA at ff).
 
-`signoff sim signoff/siccoldstart.toml osc_trim --corner tt,ss,ff` on that sheet (schematic, 20 fixed seeds at 27 C and 0.80 V for each corner):
+Input steps and supply (benches/design/ring_osc_step.sp and scratch decks of the same ring with the test mux load, 0.5 ns steps, code 4 unless stated):
+
+| corner | 0.55 V | 0.70 V | 0.80 V | 1.00 V |
+|---|---|---|---|---|
+| tt 27 C | 6.23 MHz, first cycle 14.8 us | 9.51 MHz | 10.36 MHz | 11.00 MHz |
+| ss 0 C | no oscillation in 40 us | 6.42 MHz, first cycle 7.9 us | | |
+| ff 70 C | 11.24 MHz | | 14.36 MHz | 14.83 MHz, peak after the start 1.06 of settled |
+| sf 0 C | no oscillation in 40 us | | | |
+| fs 0 C | four edges in 40 us | | | |
+
+With the ring stopped (pg high from the step) the input draws 1.39 uA at tt, 27 C and 0.80 V. Running, the ring and its bias draw 5.3 uA there and 12 uA at ff, 70 C and 1.00 V, most of it the steered stage currents and the squaring inverters.
+
+## Still open
+
+- The untrimmed sigma is 3.29 % at tt against the 3 % budget. The p side dominates (MPr against the stage units, 1.5 mV).
+- The corner spread of 1.55 is above the 1.40 budget, so ff needs code 0 or 1 and ss code 6 on nominal devices, and seeds at those corners can run out of codes.
+- The ring does not start from 0.55 V at ss and sf, 0 C. There the n steering switches (L 0.35 um, Vgs near 0.54 V at the stage current) leave no headroom for the n starve devices, and the start-up kick is weak.
+
+## Attempts on the way to this design
+
+Each was a generated variant of the sheet in a scratch folder, stepped from 0 V to its input behind 10 ohm with the test mux load.
+
+1. Starved stages with the starve devices at the rails, each node squared by one inverter, and the core diodes as stage references (16 p units of 5/3 um, 8 of them a stage). The node jumped from 0 to 0.48 V when its switch closed, because the starve drain u, charged to vin while idle, shared its charge with the node. The ring ran at 25 MHz at tt with the frequency set by charge sharing, not by the current.
+2. The starve devices moved next to the ring node, switches at the rails. The stage ran at 1.1 MHz (tt) and 1.4 MHz with a separate p diode, because the source of a large starve device swung with its switch and its gate-source capacitance (about 300 fF a stage) moved both the ring node and the bias node pr by 30 to 50 mV.
+3. Starve devices at the rails again, narrow long units (1.5/6 and 1.5/8 um) and a separate p diode. The node still jumped by 0.36 V. An idle starve device sits in triode, and its channel charge, not its junction, is what reaches the node.
+4. Current steering as above, with the dump switches driven by the first squaring inverter. The dump turned off one slow edge before the ring switch turned on, u rose 0.2 V and the kick came back. The dump is now driven one gate later than the ring switch.
+5. A pfet kick into nb enabled by a weak pull-down on its gate. At ss, 0 C, 0.70 V the gate followed the input up through the kick device's own capacitance and the ring never started (nb 35 mV after 20 us). The kick is now an nfet on pb whose gate follows the input.
+6. MOS capacitors on the ring nodes (L 1 and L 0.35 um, nfet and pfet) to offset the resistor corner with the threshold: the spread stayed 1.54 to 1.60 whatever their size.
+7. A capacitor on u alone, which u charges only as it follows the node: ss and ff came within 1.14, but sf and fs spread by 2.0 with the squaring inverters' trip, and at fs, 27 C the ring settled in a mode with three edges at 35.5 MHz. The snap devices remove that mode (the ring then held its fundamental with 1 and 2 ns time steps too), and u and d are now loaded alike.
+8. MPrun's gate on the wide core node pb left run rising slowly at 0.55 V. It is on pr now, which did not bring the ss and sf starts at 0.55 V.
+
+## The withdrawn design
+
+A ring sized for matching was designed before this one and withdrawn. It met the mismatch rows at tt, ss and ff in osc_trim (schematic, 20 seeds at 27 C and 0.80 V):
 
 | corner | untrimmed, code 4 | sigma / mean | ftrim codes | trimmed |
 |---|---|---|---|---|
@@ -40,22 +86,16 @@ The bias of that ring has several picofarads on pb and settles over about 12 us 
 | ss | 9.27 to 9.75 MHz | 1.23 % | 5 | 9.71 to 10.19 MHz |
 | ff | 10.70 to 11.83 MHz | 2.32 % | 2 to 3 | 9.58 to 10.40 MHz |
 
-The process corners with their 27 C codes give tt code 2 at 10.10 MHz, ss code 5 at 10.08 MHz (6.07 MHz at 0 C and 0.70 V) and ff code 3 at 10.34 MHz (13.60 MHz at 70 C and 1.00 V).
+Its beta multiplier's diodes biased the starve devices directly: nb (six MNc units, 4/8 um) the n side and pb (twelve MPd units, 2/16 um) the p side, with three n and six p units in each of five starved inverter stages at L 0.5 um. The trim shorted 1, 2 and 4 units of the core resistor (10 fixed and 7 trim units of res_high_po, 1/58.5 um).
 
-## Attempts that failed
+It was withdrawn because its bias overshot after a cold start. Several picofarads sat on pb, which the start-up kick pulled directly, and the bias settled over about 12 us with an overshoot to twice the final frequency at tt. At ff, 70 C and 0.70 V the pump clock ran at 31 MHz in the second microsecond after the ring started, 3.6 times its settled 8.6 MHz (whole circuit, extracted chain), and model_agreement at ff read 30.3 % (model 10.96 us, transistors 8.42 us) against the 15 % limit, with 8.4 % at tt. Weaker kicks (MNkick at L 2 to 8 um) left the overshoot near twice the settled frequency until the ring took 18 us to start at ss, 0 C, 0.70 V and did not start from 0.55 V there within 80 us. At ss it fell to 6.1 MHz at 0 C and 0.70 V, 61 % of its 27 C frequency, with 50 mV across the p starve devices, and at ff and 70 C it ran at 8.4 MHz at 0.70 V and 13.7 MHz at 1.00 V on its 27 C code.
 
-Each was a generated variant of the sheet run at tt, ss and ff on nominal devices, at 27 C and 0.80 V, codes 0, 3 and 7, in a scratch copy.
+Its own attempts, each a variant run at tt, ss and ff on nominal devices at 27 C and 0.80 V:
 
-1. The first cut of the new bias kept the ring inverters at L 1 um. Untrimmed sigma 1.6 % at tt, but the ring ran at 14 MHz on code 3 and the starve devices sat in triode behind inverters too weak for their current.
-2. Ring inverters at L 0.35 um with the same bias (4/2 and 2/1 um): at ff the frequency fell with the code or stayed near 26 MHz whatever the code, and at ff 27 C the ring ran below tt. Waveforms showed every node swinging between 0.2 and 0.7 V with the n and p starve currents balanced through both devices of each stage.
-3. Short starve devices of the same area (n 4/4 and p 8/8 units, three diode units a side), which hold less channel charge: they behaved with 5 stages (ss 25, tt 29, ff 30 MHz at code 0, three times too fast), but with 7, 9, 11 or 15 stages, or with a lower current to bring the frequency down, the ring at ff and low codes fell to 2 to 7 MHz, a fifth of tt. Unequal n and p starve currents (2 to 1 either way) spread the corners by 1.8 or stalled ff.
-4. Extra load on each node to slow those rings: MOS gates to the rails widened the corner spread to 1.6, MOS capacitors held on from the rails reversed it and brought back the ff stall at moderate size, and two stacked L 0.35 devices in place of each inverter device made ff the slowest corner by 1.5.
-5. A wider pfet inverter (6/2 and 6/3 um), more p starve units (8 of 12), a p inverter at L 0.35 or 0.42 um, and p units of 4/8 um each moved the ss frequency at 0 C and 0.70 V by at most 30 %, and each widened the corner spread at 27 C.
+1. Ring inverters at L 1 um: sigma 1.6 % at tt, but 14 MHz on code 3 with the starve devices in triode.
+2. Ring inverters at L 0.35 um (4/2 and 2/1 um): at ff the frequency fell with the code or stayed near 26 MHz, with every node between 0.2 and 0.7 V and both devices of a stage conducting the starve current together.
+3. Short starve units (n 4/4, p 8/8 um): 25 to 30 MHz at code 0 with 5 stages, and with 7 to 15 stages or less current the ring at ff fell to 2 to 7 MHz. Unequal n and p currents (2 to 1) spread the corners by 1.8 or stalled ff.
+4. Extra load on each node: gates to the rails widened the spread to 1.6, held-on MOS capacitors brought back the ff stall, and stacked L 0.35 devices made ff the slowest corner by 1.5.
+5. Wider or more p devices moved the ss frequency at 0 C and 0.70 V by at most 30 % and widened the corner spread.
 
-## Why it was withdrawn
-
-In the cold start its bias overshoots: at ff, 70 C and 0.70 V the pump clock ran at 31 MHz in the second microsecond after the ring started, 3.6 times its settled 8.6 MHz, and came down to it over about 5 us (whole circuit, extracted chain). The cold start at ff ends within that time, and model_agreement at ff read 30.3 % (model 10.96 us, transistors 8.42 us) in the `.ci/run` of commit b5c77ca, against the 15 % limit, with 8.4 % at tt. The model then took the ring's start profile from its own step run (the frequency after the start over the settled one, 4.3 at its peak at ff); that reproduced the circuit's clock window by window but brought the model's time to 6.73 us at ff (20.0 %) and 12.11 us at tt (8.3 %), because the model's chain gains more from the fast clock than the transistors do. A phase edge subtracted from the conduction window, with the edge as its 10 to 90 % time in the block run (25 to 43 ns, for the phases settle slowly near the top), made every corner 36 to 128 % slow and was dropped. Weaker start-up kicks (MNkick at L 2 to 8 um, stronger release devices) left the overshoot near twice the settled frequency until the kick was so weak (L 8 um) that the ring took 18 us to start at ss, 0 C, 0.70 V and did not start from 0.55 V there within 80 us. The model keeps the start profile as an optional table (ring_boost), which the released ring's quick bias leaves near 1.
-
-At ss the ring falls from 10.1 MHz at 27 C and 0.80 V to 6.1 MHz at 0 C and 0.70 V, 61 % (the released ring kept 70 %). There the p starve devices have 50 mV across them and the ring inverters run near the pfet threshold, and a stronger p side did not help (attempt 5). The plan's floor budget is 6 MHz at that corner, and the limit is 2 MHz.
-
-At ff and 70 C the ring runs at 8.4 MHz at 0.70 V and 7.4 MHz at 0.80 V but 13.7 MHz at 1.00 V and 10.4 MHz at 0.55 V on its 27 C code (`make ring-supply`, schematic); a 60 us run at 0.80 V holds 7.4 MHz from 15 us on with the bias settled, so this is the ring's own curve and not a second mode. There the hot thresholds let both devices of a stage conduct for part of each edge, as in attempt 2, though the ring keeps running. The floor, the trim at 27 C and the 15 MHz budget at 1.00 V are met.
+The ring released before both designs copied its current through single diodes of about 1 um2 (MNt, MNr, MPr) and had an untrimmed sigma of 26.4 % at tt (24.0 % at ss, 27.2 % at ff), so 6 of 20 seeds stayed outside 9 to 11 MHz after trim.
