@@ -141,8 +141,8 @@ $(BUILD)/extracted/dickson.spice: $(BUILD)/layout/dickson.gds $(BUILD)/lvs/dicks
 # Ring frequency from 0.55 to 1.00 V at 0, 27 and 70 C and the stopped input current,
 # each corner on its 27 C ftrim code from osc_trim (bits B2 B1 B0)
 RING_CODE_TT ?= 3
-RING_CODE_SS ?= 6
-RING_CODE_FF ?= 0
+RING_CODE_SS ?= 5
+RING_CODE_FF ?= 2
 .PHONY: ring-supply
 
 # $(1) corner, $(2) its temperature, $(3) its code

@@ -1,7 +1,7 @@
 Ring oscillator stop and restart at typical
 * Run from /work/main after `make corners netlists`.
 * Change the corner include, .temp, vteg and the ftrim straps for other corners
-* (27 C codes: tt 3, ss 6, ff 0).
+* (27 C codes: tt 3, ss 5, ff 2).
 .include build/corners/tt.spice
 .include build/spice/ring_osc.spice
 .include build/spice/test_mux.spice

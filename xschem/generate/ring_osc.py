@@ -9,10 +9,10 @@ LQUIET = 1
 LOUT = 0.5
 
 
-def build(path, stages=3, ratio=8, nunit=(1.5, 8), cunit=(8, 2), punit=(1.5, 6), core=(6, 16),
-          copy=(9, 9), side=(6, 6), fixed_units=10, rlength=43, restorer=(0.42, 0.42),
-          switches=(1, 2), track=(3, 1), kick=(0.42, 4), sense=(1, 1), weak=(0.42, 20),
-          trim_switch=10, output=(1.5, 0.5)):
+def build(path, stages=3, ratio=8, nunit=(1.5, 8), cunit=(8, 2), punit=(3, 12), core=(6, 16),
+          copy=(9, 9), side=(6, 6), fixed_units=28, segments=(3, 3, 3, 4, 4, 4, 5), rlength=11.85, restorer=(0.42, 0.42),
+          switches=(1, 2), track_u=(4.5, 1), track_d=(3, 1), kick=(2, 0.5), sense=(1, 1), weak=(0.42, 20),
+          trim_switch=5, output=(1.5, 0.5)):
     s = Sheet()
     ports = [("iopin", "vin"), ("iopin", "vss"), ("ipin", "pg"), ("ipin", "tmode"),
              ("ipin", "ftrim2"), ("ipin", "ftrim1"), ("ipin", "ftrim0"), ("opin", "clk_int")]
@@ -27,7 +27,7 @@ def build(path, stages=3, ratio=8, nunit=(1.5, 8), cunit=(8, 2), punit=(1.5, 6),
     s.text("saturation and a switch-over moves no charge into the ring node. The two inverters after it square the ramp.", -400, -760)
     s.text("Once past the trip, MPsp and MNsp snap the node to its rail, so a ramp always starts from a rail and", -400, -720)
     s.text("the ring cannot settle in its three-edge mode. MNu and MPt load u and d, which follow the node before the trip.", -400, -680)
-    s.text("Trim shorts 1, 2 and 4 of %d resistor units at the ground end, a step of 6 to 10 %%." % (fixed_units + 7), -400, -640)
+    s.text("Trim grounds one tap of the core resistor's ladder through a tree of switches, a step of 8 to 10 %%.", -400, -640)
     s.text("Start-up: ke sits high from the input step and MNkick pulls pb until nb rises and MNsn takes ke down.", -400, -600)
     s.text("pg reaches nfet gates only. A pfet gate at pg would draw drain leakage (GIDL) with pg above vin.", -400, -560)
     s.text("The loop NAND holds r0 high while pg is high and tmode is low, so clk_int rests low. The dump gates", -400, -520)
@@ -65,29 +65,42 @@ def build(path, stages=3, ratio=8, nunit=(1.5, 8), cunit=(8, 2), punit=(1.5, 6),
     for k in range(nrep):
         fet("nfet", "MNr%d" % k, "pr", "nb", "vss", "vss", wn, ln, "copy unit %d of nb, 1.5x the core current" % (k + 1))
     for k in range(prep):
-        fet("pfet", "MPr%d" % k, "pr", "pr", "vin", "vin", wp, lp, "p diode unit %d, 81 um2 against the stage units" % (k + 1))
+        fet("pfet", "MPr%d" % k, "pr", "pr", "vin", "vin", wp, lp, "p diode unit %d, 324 um2 against the stage units" % (k + 1))
 
-    # Core resistor, trim units at the ground end
-    units = fixed_units + 7
+    # Core resistor, fixed units then the trim ladder's segments
+    taps = [fixed_units]
+    for size in segments:
+        taps.append(taps[-1] + size)
+    units = taps[-1]
     for k in range(units):
         x, y = place()
         top = "rs%d" % k
-        bottom = "vss" if k == units - 1 else "rs%d" % (k + 1)
-        role = "fixed unit %d" % (k + 1) if k < fixed_units else "trim unit %d" % (k - fixed_units + 1)
+        bottom = "rs%d" % (k + 1)
+        role = "fixed unit %d" % (k + 1) if k < fixed_units else "ladder unit %d" % (k - fixed_units + 1)
         s.res("R%d" % k, x, y, top, bottom, "vss", 1, rlength, "sets core current, %s" % role)
-    for bit in range(3):
-        first = fixed_units + 2 ** bit - 1
-        top = "rs%d" % first
-        bottom = "vss" if first + 2 ** bit == units else "rs%d" % (first + 2 ** bit)
-        fet("nfet", "MNsw%d" % bit, top, "ftrim%d" % bit, bottom, "vss", trim_switch, LRING, "shorts %d unit(s), on resistance a few %% of one" % 2 ** bit)
 
+    # Tap tree: code c grounds tap c, so the resistor is taps[7 - c] units
+    for bit in range(3):
+        fet("pfet", "MPtb%d" % bit, "ftrim%d_b" % bit, "ftrim%d" % bit, "vin", "vin", 0.42, LQUIET, "static, long L for leakage")
+        fet("nfet", "MNtb%d" % bit, "ftrim%d_b" % bit, "ftrim%d" % bit, "vss", "vss", 0.42, LRING, "static")
+    level = {code: "rs%d" % taps[7 - code] for code in range(8)}
+    for bit in range(3):
+        merged = {}
+        for code, node in level.items():
+            group = code >> 1
+            out = "vss" if bit == 2 else "tt%d_%d" % (bit, group)
+            gate = "ftrim%d" % bit if code & 1 else "ftrim%d_b" % bit
+            fet("nfet", "MNtt%d_%d" % (bit, code), node, gate, out, "vss", trim_switch, LRING,
+                "tap tree level %d, its on resistance a fraction of one unit" % bit)
+            merged[group] = out
+        level = merged
     # Start-up
     wk, lk = kick
     ww, lw = weak
     fet("pfet", "MPw0", "wm", "vss", "vin", "vin", ww, lw, "weak pull-up, stacked, tens of nA")
     fet("pfet", "MPw1", "ke", "vss", "wm", "vin", ww, lw, "weak pull-up, stacked, tens of nA")
     fet("nfet", "MNsn", "ke", "nb", "vss", "vss", sense[0], sense[1], "outruns the pull-up once nb rises")
-    fet("nfet", "MNkick", "pb", "ke", "vss", "vss", wk, lk, "pulls pb while ke is high, long for a bounded kick")
+    fet("nfet", "MNkick", "pb", "ke", "vss", "vss", wk, lk, "pulls pb while ke is high, wide enough to start ss at 0.55 V")
 
     # Run enable
     fet("pfet", "MPtm", "tmb", "tmode", "vin", "vin", 0.42, LQUIET, "static, long L for leakage")
@@ -144,8 +157,8 @@ def build(path, stages=3, ratio=8, nunit=(1.5, 8), cunit=(8, 2), punit=(1.5, 6),
         fet("pfet", "MPsq%d" % k, y, a, "sp%d" % k, "vin", 0.42, LRING, "releases the snap when the input turns")
         fet("nfet", "MNsq%d" % k, y, a, "sn%d" % k, "vss", 0.42, LRING, "releases the snap when the input turns")
         fet("nfet", "MNsp%d" % k, "sn%d" % k, "b%d" % k, "vss", "vss", 0.42, LRING, "snaps the node low once past the trip")
-        fet("nfet", "MNu%d" % k, "vss", "u%d" % k, "vss", "vss", track[0], track[1], "u charge, slows the ramp where switches are fast")
-        fet("pfet", "MPt%d" % k, "vin", "d%d" % k, "vin", "vin", track[0], track[1], "d charge, slows the ramp where switches are fast")
+        fet("nfet", "MNu%d" % k, "vss", "u%d" % k, "vss", "vss", track_u[0], track_u[1], "u charge, slows ff and speeds ss, 4.5 um2 brings them within 1.35")
+        fet("pfet", "MPt%d" % k, "vin", "d%d" % k, "vin", "vin", track_d[0], track_d[1], "d charge, slows the ramp where switches are fast")
         fet("pfet", "MPb%d" % k, "b%d" % k, y, "vin", "vin", wpr, LRING, "squares the ramp, small for crowbar")
         fet("nfet", "MNb%d" % k, "b%d" % k, y, "vss", "vss", wnr, LRING, "squares the ramp, small for crowbar")
         fet("pfet", "MPbb%d" % k, "bb%d" % k, "b%d" % k, "vin", "vin", wpr, LRING, "second inverter, sharp edge")

@@ -1,67 +1,65 @@
 # Ring oscillator bias and mismatch
 
-The ring is three current-steering stages, each followed by two inverters, with its stage currents copied from one matched beta multiplier. The figures below are schematic figures.
+The ring is three current-steering stages, each followed by two inverters, with its stage currents copied from one beta multiplier. All figures below are schematic figures.
 
 ## Design
 
-The bias core is a beta multiplier in weak inversion, I = n UT ln(8) / R. Its n diode nb (MNd, six units of 1.5/8 um) biases the n starve devices of every stage directly, six units each, so that the n stage current equals the core current. MNr (nine units) copies nb into a p diode pr (MPr, nine units of 1.5/6 um), and every stage repeats six of those p units, so that the p stage current is the same share of the same reference. Neither side follows the nfet-pfet balance of the corner. The core's own p mirror (MPd and MPm, sixteen units of 8/2 um each, W/L 64 in all) is wide so that it keeps its headroom at ss, 0 C and 0.70 V, and its ratio error enters the current divided by ln 8.
+The bias core is a beta multiplier in weak inversion, I = n UT ln(8) / R. Its n diode nb (MNd, six units of 1.5/8 um) biases the n starve devices of every stage directly, six units each, so the n stage current equals the current of the diode. MNr (nine units) copies nb into a p diode pr (MPr, nine units of 3/12 um), and every stage repeats six of those p units, so the p stage current is the same share of the same reference. The core's own p mirror (MPd and MPm, sixteen units of 8/2 um each, W/L 64 in all) is wide so that it keeps its headroom at ss, 0 C and 0.70 V.
 
-| group | devices | unit W/L (um) | area | threshold sigma |
-|---|---|---|---|---|
-| n diode, nb | MNd x6 | 1.5/8 | 72 um2 | 0.64 mV |
-| pair, K = 8 | MNk x48 | 1.5/8 | 576 um2 | 0.23 mV |
-| core p mirror | MPd x16, MPm x16 | 8/2 | 256 um2 each | 0.87 mV each |
-| copy to the p side | MNr x9 | 1.5/8 | 108 um2 | 0.53 mV |
-| p diode, pr | MPr x9 | 1.5/6 | 81 um2 | 1.54 mV |
-| n starve, per stage | MNs x6 | 1.5/8 | 72 um2 | 0.64 mV |
-| p starve, per stage | MPs x6 | 1.5/6 | 54 um2 | 1.89 mV |
-| core resistor | R0..R16 | res_high_po 1/43 | 17 units | |
+| group | devices | unit W/L (um) | area |
+|---|---|---|---|
+| n diode, nb | MNd x6 | 1.5/8 | 72 um2 |
+| pair, K = 8 | MNk x48 | 1.5/8 | 576 um2 |
+| core p mirror | MPd x16, MPm x16 | 8/2 | 256 um2 each |
+| copy to the p side | MNr x9 | 1.5/8 | 108 um2 |
+| p diode, pr | MPr x9 | 3/12 | 324 um2 |
+| n starve, per stage | MNs x6 | 1.5/8 | 72 um2 |
+| p starve, per stage | MPs x6 | 3/12 | 216 um2 |
+| core resistor | R0..R53 | res_high_po 1/11.85 | 54 units |
 
-Each stage steers its two starve currents either to the ring node (MPi, MNi) or away to the opposite rail (MPx, MNx). The steering pairs are matched and their gates swing rail to rail, so the starve drains u and d stay at one voltage through a switch-over and the large starve devices never leave saturation. The dump gates are a NAND and a NOR with run, one gate later than the input, so a stopped ring draws only its bias. After the trip of its squaring inverter, MPsp and MNsp snap the ring node to its rail, so every ramp starts from a rail. MNu and MPt load u and d, which follow the ring node over the last part of its ramp. The period is then set by the charge that the node and those loads take to the trip, over the stage current.
+Each stage steers its two starve currents either to the ring node (MPi, MNi) or away to the opposite rail (MPx, MNx), so the starve drains u and d stay near one voltage through a switch-over and the starve devices stay in saturation. The dump gates are a NAND and a NOR with run, one gate later than the input, so a stopped ring draws only its bias. After the trip of its squaring inverter, MPsp and MNsp snap the ring node to its rail, so every ramp starts from a rail. MNu (4.5/1 um) and MPt (3/1 um) are MOS loads on u and d. Their charge follows the threshold, so they slow the ring at ff and speed it at ss, and MNu at 4.5 um2 brings ff and ss to within 1.33 of each other at code 4 (1.46 with MNu at 3 um2).
 
-The core resistor has 10 fixed units and 7 trim units of res_high_po (W 1 um, L 43 um). The nfet switches MNsw0..2, with their gates on ftrim, short 1, 2 and 4 trim units at the ground end, so the frequency rises with the code in steps of 6 to 10 %. Code 4 is the untrimmed code.
+The core resistor is 28 fixed units and a ladder of seven segments of 3, 3, 3, 4, 4, 4 and 5 units. Code c grounds the ladder tap that leaves 28, 31, 34, 37, 41, 45, 49 or 54 units (code 7 to code 0) through a three-level tree of nfet switches on ftrim and its complements, so each code step is 8.8 to 10.8 % of the resistor and 7.5 to 9.7 % of the frequency, and the eight codes span 1.84 at tt. A binary trim that shorts 1, 2 and 4 units cannot span more than 1.7 with steps of at most 10 %.
 
-The start-up node ke follows the input step through its weak stacked pull-up (MPw0, MPw1). While ke is high, MNkick (0.42/4 um) pulls the core's p node pb down. Once nb has risen, MNsn pulls ke low and the kick ends, before the ring has run many cycles, so the ring approaches its settled frequency from below.
+The start-up node ke follows the input step through its weak stacked pull-up (MPw0, MPw1). While ke is high, MNkick (2/0.5 um) pulls the core's p node pb down. Once nb has risen, MNsn pulls ke low and the kick ends before nb reaches its settled level, so the ring approaches its settled frequency from below.
 
-The stop and run latch is the released one. The loop NAND of stage 0 holds r0 high through its starved pull-up MPh0 while pg is high and tmode is low, and run follows a falling runr only while the NAND input (bb2) is low.
+The stop and run latch is the released one. The loop NAND of stage 0 holds r0 high through MPh0 while pg is high and tmode is low, and run follows a falling runr only while the NAND input (bb2) is low.
 
 ## Results
 
-`signoff sim signoff/siccoldstart.toml osc_trim --corner tt --samples 20` (schematic, 20 fixed seeds, 27 C, 0.80 V):
+`signoff sim signoff/siccoldstart.toml osc_trim --corner tt,ss,ff --samples 20` (20 fixed seeds at each corner, 27 C, 0.80 V):
 
 | corner | untrimmed, code 4 | sigma / mean | ftrim codes | trimmed |
 |---|---|---|---|---|
-| tt | 9.74 to 11.08 MHz | 3.29 % | 2 to 4 | 9.67 to 10.31 MHz |
+| tt | 9.62 to 11.50 MHz | 4.42 % | 2 to 4 | 9.59 to 10.42 MHz |
+| ss | 8.33 to 10.05 MHz | 4.85 % | 4 to 6 | 9.69 to 10.26 MHz |
+| ff | 11.12 to 13.30 MHz | 4.43 % | 1 to 3 | 9.64 to 10.30 MHz |
 
-Nominal devices at 27 C and 0.80 V (osc_trim at tt, ss and ff with no samples, and the same search through scripts/bench.py at sf and fs):
+The same run on nominal devices: tt 10.58 MHz untrimmed, code 3, 9.66 MHz; ss 9.21 MHz, code 5, 9.85 MHz; ff 12.21 MHz, code 2, 10.20 MHz. At ss, 0 C and 0.70 V the ring runs at 6.78 MHz on its 27 C code (oscillator_floor).
 
-| corner | untrimmed, code 4 | ftrim code | trimmed |
-|---|---|---|---|
-| tt | 10.39 MHz | 3 | 9.71 MHz |
-| ss | 8.58 MHz | 6 | 9.75 MHz |
-| ff | 12.53 MHz | 0 or 1 | 9.98 MHz at code 0 |
-| sf | SF_F | SF_CODE | SF_T |
-| fs | FS_F | FS_CODE | FS_T |
+Frequency against input, each corner at its own temperature on its 27 C code, stepped from 0 V in 1 us behind 10 ohm with the test mux load, read over the last 40 % of a 20 us record (30 us from 0.55 V). The first cycle is counted from the end of the step.
 
-The untrimmed frequency spans 1.55 from fs to ff. Most of it is the core resistor: res_high_po moves by 14 % either way between its corners (325 +/- 45 ohm/sq), and the core current follows it (54 nA a diode unit at ss, 80 nA at ff).
-
-Input steps and supply (benches/design/ring_osc_step.sp and scratch decks of the same ring with the test mux load, 0.5 ns steps, code 4 unless stated):
-
-| corner | 0.55 V | 0.70 V | 0.80 V | 1.00 V |
+| corner | 0.55 V | 0.70 V | 1.00 V | first cycle at 0.70 V |
 |---|---|---|---|---|
-| tt 27 C | 6.23 MHz, first cycle 14.8 us | 9.51 MHz | 10.36 MHz | 11.00 MHz |
-| ss 0 C | no oscillation in 40 us | 6.42 MHz, first cycle 7.9 us | | |
-| ff 70 C | 11.24 MHz | | 14.36 MHz | 14.83 MHz, peak after the start 1.06 of settled |
-| sf 0 C | no oscillation in 40 us | | | |
-| fs 0 C | four edges in 40 us | | | |
+| tt, 27 C, code 3 | 5.05 MHz | 8.73 MHz | 10.41 MHz | 2.7 us |
+| ss, 0 C, code 5 | 1.35 MHz | 6.78 MHz | 11.38 MHz | 4.4 us |
+| ff, 70 C, code 2 | 8.43 MHz | 10.87 MHz | 12.52 MHz | at the step |
 
-With the ring stopped (pg high from the step) the input draws 1.39 uA at tt, 27 C and 0.80 V. Running, the ring and its bias draw 5.3 uA there and 12 uA at ff, 70 C and 1.00 V, most of it the steered stage currents and the squaring inverters.
+At 1.00 V the ring runs at 10.41 to 12.52 MHz over tt, ss and ff at 0, 27 and 70 C on each corner's code (12.52 MHz at ff, 70 C). From 0.55 V at ss, 0 C the first cycle comes 19.3 us after the step. No run overshoots its settled frequency by more than 0.7 % in any 2 us window.
+
+On nominal devices at 27 C and 0.80 V, code 4, the ring runs at 10.58 (tt), 9.18 (ss), 12.19 (ff), 11.49 (sf) and 7.46 MHz (fs), so the five process corners span 1.63 against the plan's 1.40, and fs would need code 7 or more. The skewed corners are not part of these rows.
 
 ## Still open
 
-- The untrimmed sigma is 3.29 % at tt against the 3 % budget. The p side dominates (MPr against the stage units, 1.5 mV).
-- The corner spread of 1.55 is above the 1.40 budget, so ff needs code 0 or 1 and ss code 6 on nominal devices, and seeds at those corners can run out of codes.
-- The ring does not start from 0.55 V at ss and sf, 0 C. There the n steering switches (L 0.35 um, Vgs near 0.54 V at the stage current) leave no headroom for the n starve devices, and the start-up kick is weak.
+The untrimmed sigma is 4.4 to 4.9 % against the 3 % budget. A sensitivity run (one device's gate moved by 30 mV at a time, tt, 27 C, 0.80 V) and a run that read the bias nodes of the 20 seeds with the ring stopped agree on the cause. The core mirror's ratio (MPm against MPd) and the n diode MNd set the current of both sides of every stage, so their errors add in full rather than halved, and nb alone spreads over 7.5 mV between the 20 seeds at tt. The first squaring inverter's nfet (MNb, 0.42/0.35 um) and the p dump switch (MPx, 1/0.35 um) add about 2 % together, through the trip point and the voltage of u while the current is dumped. The trim covers this spread at tt, ss and ff with a code to spare, so oscillator_trimmed_mismatch and oscillator_trim_code_spare are met.
+
+## Attempts at the sigma
+
+Each ran osc_trim with 20 fixed seeds at tt, 27 C and 0.80 V on a generated variant of the sheet.
+
+1. Larger p units (MPr and MPs at 3/12 um, four times the area): 4.27 %, against 3.29 % for the same ring with 1.5/6 um units. The p copy was not the main term, and the 20-seed estimate moves by about 16 % between device sets.
+2. The core mirror at twice the area (32 units of 8/2 um each side), with the squaring inverters at 1.26/0.35 um and the steering switches at 3 um: 4.07 % and 4.05 %; 4.52 % with the mirror and inverters alone. The mirror's larger gate capacitance (8.7 pF on pb) also slowed the start.
+3. The p stage currents taken from the core's own p diode (pb), which carries the current that the resistor sets, so that only the n side carries the mirror's ratio: the stage p units must then match the core's 8/2 um units at the same count, 256 um2 and 128 um of drain on u in each stage. With a quarter of that count the p current was a quarter of the n current and the ring ran at 3.2 to 5.9 MHz. Not pursued.
 
 ## Attempts on the way to this design
 
