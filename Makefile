@@ -156,9 +156,17 @@ define ring_supply
 	@! grep -qiE '^error|no such vector|out of interval|failed' $(REVIEW)/ring_supply_$(1)/run.log || { echo "ring_supply $(1): a measurement failed"; exit 1; }
 endef
 
-ring-supply: netlists corners
+ring-supply: ring-supply-tt ring-supply-ss ring-supply-ff
+
+# One corner each, so that `make -j3 ring-supply` runs them side by side
+.PHONY: ring-supply-tt ring-supply-ss ring-supply-ff
+ring-supply-tt: netlists corners
 	$(call ring_supply,tt,27,$(RING_CODE_TT))
+
+ring-supply-ss: netlists corners
 	$(call ring_supply,ss,0,$(RING_CODE_SS))
+
+ring-supply-ff: netlists corners
 	$(call ring_supply,ff,70,$(RING_CODE_FF))
 
 # Ring cold start from a 1 us step to 0.70 and 1.00 V at each corner's temperature,

@@ -401,8 +401,9 @@ the extracted chain.
      - high
      - Kept as the planted fault ring_bias_length, which the model catches
        on its own start time.
-     - Fault ring_bias_length in ``signoff run`` fails the project row
-       model_coldstart (model_start bench, model).
+     - Fault ring_bias_length in ``signoff run`` failed the project row
+       model_coldstart (model_start bench, model) on the ring of that
+       review. Row 35 gives its present target, oscillator_trimmed.
    * - 24
      - The pump has no clock at 0.55 V once the driver and chain load the
        input, though the ring alone runs there.
@@ -528,18 +529,20 @@ edge at the top input and the drawn ring and detector, and are not built yet.
        ring ran at 1.6 and 3.3 MHz and the model's start stayed within
        300 us.
      - low
-     - The fault now types the new ring's core resistor units at 585 um in
-       place of 58.5 um, and is aimed at oscillator_trimmed, the shortest
-       bench that catches it with a figure. Its result at each corner is
-       recorded here and in the patch's comment.
-     - ``signoff sim signoff/siccoldstart.toml osc_trim`` and ``model_start``
-       at tt, ss and ff on a patched copy: the trim ends on code 7 at
-       2.35 MHz (tt), 1.60 MHz (ss) and 2.84 MHz (ff), 27 C and 0.80 V, so
-       oscillator_trimmed fails at every corner. model_start stops at every
-       corner with "ring not settled in 30 us" in its block runs, so
-       model_coldstart has no figure anywhere; signoff's fault check counts a
-       row only when it goes from pass to fail, so model_coldstart no longer
-       catches the fault. The faults check of ``signoff run`` in .ci/run.
+     - The fault types the ring's core resistor units at ten times their
+       length (118.5 um in place of 11.85 um) and is aimed at
+       oscillator_trimmed, the shortest bench that catches it with a figure.
+       Its result at each corner is recorded here, in the patch's comment
+       and beside the fault in signoff/siccoldstart.toml.
+     - ``signoff sim signoff/siccoldstart.toml osc_trim --corner tt,ss,ff``
+       on a patched copy: the trim ends on code 7 at 2.55 MHz (tt),
+       1.77 MHz (ss) and 3.69 MHz (ff), 27 C and 0.80 V, so
+       oscillator_trimmed fails at every corner. model_start was not run on
+       this ring's patched copy. On the ring before it, model_start stopped
+       at every corner with "ring not settled in 30 us", so model_coldstart
+       had no figure anywhere, and signoff's fault check counts a row only
+       when it goes from pass to fail. The faults check of ``signoff run``
+       in .ci/run.
    * - 38
      - CI could not stay within 30 minutes with the new rows.
      - 1783 s at the release; each whole-circuit run repeated a linear trim
@@ -556,22 +559,20 @@ edge at the top input and the drawn ring and detector, and are not built yet.
      - 20 seeds at tt, 27 C, 0.80 V: sigma 26 %, 6 of 20 outside 9 to 11 MHz
        after trim.
      - high
-     - Open. A ring whose current is set by arrays of long units, with the
-       beta multiplier's diodes biasing the starve devices directly, met the
-       three rows but was withdrawn: its bias overshoots after a cold start
-       and model_agreement at ff read 30.3 % (20.0 % with the ring's start
-       profile in the model). The released ring stays, and the rows
-       oscillator_trimmed_mismatch, oscillator_trim_code_spare and
-       oscillator_untrimmed_sigma stand in signoff/pending with its
-       figures. doc/notes/ring_osc-mismatch.md.
-     - ``signoff sim signoff/siccoldstart.toml osc_trim --corner tt,ss,ff``
-       (schematic, 20 seeds at each corner): the withdrawn ring gave an
-       untrimmed sigma of 1.23 % at tt and ss and 2.32 % at ff, codes 1 to 5
-       and 9.58 to 10.40 MHz after trim over the 60 seeds. The released
-       ring: untrimmed sigma 26.4 % (tt), 24.0 % (ss) and 27.2 % (ff);
-       codes 0 to 7 with 11 of 20 seeds at an end at each corner; trimmed
-       7.52 to 12.18 MHz (tt), 6.58 to 10.34 MHz (ss) and 8.47 to 13.47 MHz
-       (ff), with 6, 4 and 9 seeds outside 9 to 11 MHz.
+     - Three current-steering stages, each squared by two inverters, with
+       both starve currents copied from one beta multiplier through arrays of
+       long units. The trim grounds one tap of a ladder in the core resistor,
+       so its eight codes span 1.82 at tt in steps of 7.0 to 10.2 %, and a MOS load
+       on each stage's p starve drain brings ss and ff within 1.33 of each
+       other. doc/notes/ring_osc-mismatch.md.
+     - ``signoff sim signoff/siccoldstart.toml osc_trim --corner tt,ss,ff
+       --samples 20`` (schematic): trimmed 9.59 to 10.42 MHz on codes 2 to 4
+       (tt), 4 to 6 (ss) and 1 to 3 (ff), so oscillator_trimmed_mismatch and
+       oscillator_trim_code_spare are met. The untrimmed sigma is 4.46 %
+       (tt), 4.85 % (ss) and 4.42 % (ff) against the 3 % budget, because the
+       core mirror's ratio and the n diode reach both sides of every stage.
+       oscillator_untrimmed_sigma stands in signoff/pending with three
+       recorded attempts.
 
 Corner crossings
 ----------------

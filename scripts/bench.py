@@ -20,7 +20,7 @@ OSC_CODES = range(8)
 OSC_UNTRIMMED = 4
 OSC_CHUNK = 1e-6
 OSC_LIMIT = 30e-6
-OSC_START = 10e-6
+OSC_START = 4e-6
 OSC_RUN_LIMIT = 200e-6
 OSC_SETTLED = 0.005
 PG_TARGET_V = 1.70
@@ -164,7 +164,7 @@ class OscRun:
         """Frequency at the codes now set, once the last periods agree with those before."""
         session = self.session
         if not self.started:
-            # A fresh start overshoots and may pause on the way back, so wait it out
+            # Read no period before the bias has come up from a fresh start
             session.command(f"alter vteg dc={self.vin:g}")
             session.command(f"stop when time > {OSC_START:g}")
             session.tran(0.5e-9, OSC_RUN_LIMIT)

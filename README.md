@@ -41,62 +41,66 @@ make test
 
 ## Results
 
-The figures below were measured by `.ci/run` on a fresh clone of commit 50f1e50, whose circuits, benches and logic this page describes: `signoff run signoff/siccoldstart.toml` for the whole circuit and `signoff run signoff/dickson.toml` for the drawn chain. The source column says what was simulated. "Extracted chain" means the capacitance extraction of the drawn Dickson chain with the other blocks as schematics (leaf cells netlisted from xschem with junction areas, the top level with the estimated wire loads of the blocks that are not drawn). "Schematic" means the row's own blocks as schematics, none of them drawn. "Model" means the real-number model with its parameters from block runs at the same corner on the extracted chain. The logic and flow rows run once, with no analog corner. Corners are tt (27 C, 0.80 V), ss (0 C, 0.70 V, high resistance and capacitance) and ff (70 C, 1.00 V, low resistance and capacitance), each with the input and load that the row names. The worst corner is given.
+The figures below were measured by `.ci/run` on a fresh clone of commit 13550d8, whose circuits and logic this page describes: `signoff run signoff/siccoldstart.toml` for the whole circuit and `signoff run signoff/dickson.toml` for the drawn chain. The source column says what was simulated. "Extracted chain" means the capacitance extraction of the drawn Dickson chain with the other blocks as schematics (leaf cells netlisted from xschem with junction areas, the top level with the estimated wire loads of the blocks that are not drawn). "Schematic" means the row's own blocks as schematics, none of them drawn. "Model" means the real-number model with its parameters from block runs at the same corner on the extracted chain. The logic and flow rows run once, with no analog corner. Corners are tt (27 C, 0.80 V), ss (0 C, 0.70 V, high resistance and capacitance) and ff (70 C, 1.00 V, low resistance and capacitance), each with the input and load that the row names. The worst corner is given.
 
 | row | limit | worst figure | corner | source | met |
 |---|---|---|---|---|---|
-| coldstart_typical | pg within 300 us of a step to 0.70 V | 11.1 us | tt | extracted chain | yes |
-| coldstart | pg within 300 us, every corner | 24.5 us | ss | extracted chain | yes |
+| coldstart_typical | pg within 300 us of a step to 0.70 V | 15.4 us | tt | extracted chain | yes |
+| coldstart | pg within 300 us, every corner | 29.7 us | ss | extracted chain | yes |
 | oscillator_start | first full pump clock within 20 us | 1.00 us | ss | extracted chain | yes |
-| regulation_min | vout at least 1.40 V, 0.70 and 1.00 V, 0 and 1 uA | 1.523 V | ff, 1.00 V, 1 uA | extracted chain | yes |
-| regulation_max | vout at most 1.95 V, same cases | 1.854 V | ss, 1.00 V, no load | extracted chain | yes |
-| input_power | at most 60 uW at 0.80 V, 1 uA | 28.5 uW | tt | extracted chain | yes |
+| regulation_min | vout at least 1.40 V, 0.70 and 1.00 V, 0 and 1 uA | 1.527 V | ff, 1.00 V, 1 uA | extracted chain | yes |
+| regulation_max | vout at most 1.95 V, same cases | 1.898 V | ss, 1.00 V, no load | extracted chain | yes |
+| input_power | at most 60 uW at 0.80 V, 1 uA | 32.6 uW | tt | extracted chain | yes |
 | pg_rise_trimmed | 1.70 V +/- 50 mV after trim at 27 C | 1.688 to 1.703 V | ff, ss | schematic | yes |
 | pg_rise_mismatch | same, 20 mismatch seeds | 1.688 to 1.712 V | tt | schematic | yes |
 | pg_rise_temperature | 1.50 to 1.85 V at 0 and 70 C | 1.669 to 1.726 V | ff 70 C, ss 0 C | schematic | yes |
-| oscillator_trimmed | 9 to 11 MHz after trim at 27 C, 0.80 V | 9.82 to 10.33 MHz | ff, tt | schematic | yes |
-| oscillator_floor | at least 2 MHz with the 27 C code | 6.94 MHz | ss | schematic | yes |
-| pump_current (signoff/dickson.toml) | at least 1.65 uA into 1.85 V from 0.70 V | 3.43 uA | ss_caplow | extracted chain | yes |
+| oscillator_trimmed | 9 to 11 MHz after trim at 27 C, 0.80 V | 9.66 to 10.20 MHz | tt, ff | schematic | yes |
+| oscillator_floor | at least 2 MHz with the 27 C code | 6.78 MHz | ss | schematic | yes |
+| pump_current (signoff/dickson.toml) | at least 1.65 uA into 1.85 V from 0.70 V | 3.41 uA | ss_caplow | extracted chain | yes |
 | counter_match | counter code within one count of the clk_out edges | 0 counts | every corner | schematic, counter RTL under d_cosim | yes |
-| model_agreement | model power-good time within 15 % of the transistors | 5.4 % | ss | model against extracted chain | yes |
+| model_agreement | model power-good time within 15 % of the transistors | 10.6 % | ss | model against extracted chain | yes |
 | logic_bench | no failure in the counter's self-checking testbench | 0 | none | RTL in Icarus | yes |
 | logic_reset | no output unknown after reset | 0 | none | RTL in Icarus | yes |
 | flow_routed | no routing or DRC violation after the stock flow | 0 | none | sky130hd flow | yes |
 | flow_setup | setup slack at least 0, slow and fast corners, 5 % derate | 36.27 ns | none | sky130hd flow | yes |
 | flow_hold | hold slack at least 0, same | 0.107 ns | none | sky130hd flow | yes |
-| coldstart_0v55 (stretch) | pg within 300 us from 0.55 V | no pg, vout 1.4 mV when the start stalls | tt | extracted chain | no |
-| coldstart_fast (stretch) | pg within 80 us | 24.5 us | ss | extracted chain | yes |
+| coldstart_0v55 (stretch) | pg within 300 us from 0.55 V | no figure: ngspice stops at 8.4 us with its time step too small (doc/notes/coldstart-0v55-timestep.md) | tt | extracted chain | no |
+| coldstart_fast (stretch) | pg within 80 us | 29.7 us | ss | extracted chain | yes |
 
-pump_current is 5.04, 3.88 and 5.54 uA at tt, ss and ff, and 3.43 uA at the project corner ss_caplow (ss, 0 C, 0.70 V, low resistance and capacitance), where a stage capacitor is smallest. These figures come from `signoff run signoff/dickson.toml` on commit a081f64, which ended with SIGNOFF PASS. That commit draws the chain with 24 stages instead of 22 and simulates its extraction with the kit's deep n-well sidewall beside each island, which Magic's area-only rule leaves out. The chain also passes DRC, LVS and extraction in the same run, and its layout fault is caught by LVS. The whole-circuit rows above come from the 22-stage chain without the sidewall. With both changes, single runs of `signoff sim` on the extracted chain give a cold start of 26.68 us at ss (24.51 us before) and a highest regulated vout of 1.863 V at ss, 1.00 V with no load (1.854 V before).
+pump_current is 5.03, 3.87 and 5.53 uA at tt, ss and ff, and 3.41 uA at the project corner ss_caplow (ss, 0 C, 0.70 V, low resistance and capacitance), where a stage capacitor is smallest (`signoff run signoff/dickson.toml` in the same run, SIGNOFF PASS). The chain has 24 stages, and every run of its extraction carries the kit's deep n-well sidewall beside each island, which Magic's area-only rule leaves out. The chain also passes DRC, LVS and extraction in that run, and its layout fault is caught by LVS.
 
-Untrimmed figures, reported without a limit (schematic): the rising threshold is 1.635 V (ff), 1.702 V (tt) and 1.777 V (ss) at code 8, with 20 seeds at tt giving 1.578 to 1.826 V as mean and 3 sigma; the oscillator runs at 12.34 MHz (ff), 11.00 MHz (tt) and 9.37 MHz (ss) at code 4, 27 C and 0.80 V, and over 20 fixed mismatch seeds at each corner its untrimmed sigma is 26.4 % (tt), 24.0 % (ss) and 27.2 % (ff) of the mean, so the trim leaves 6, 4 and 9 of the 20 seeds outside 9 to 11 MHz (signoff/pending, doc/notes/ring_osc-mismatch.md).
+Untrimmed figures, reported without a limit (schematic): the rising threshold is 1.635 V (ff), 1.702 V (tt) and 1.777 V (ss) at code 8, with 20 seeds at tt giving 1.578 to 1.826 V as mean and 3 sigma; the oscillator runs at 12.21 MHz (ff), 10.58 MHz (tt) and 9.21 MHz (ss) at code 4, 27 C and 0.80 V. Over 20 fixed mismatch seeds at each corner the trim brings the oscillator within 9.59 to 10.42 MHz on codes 2 to 4 (tt), 4 to 6 (ss) and 1 to 3 (ff), so oscillator_trimmed_mismatch and oscillator_trim_code_spare are met. Its untrimmed sigma is 4.46 % (tt), 4.85 % (ss) and 4.42 % (ff) of the mean, above the 3 % of oscillator_untrimmed_sigma, which stands in signoff/pending (doc/notes/ring_osc-mismatch.md).
 
 The project adds rows of its own for cases that the design reviews found:
 
 | row | limit | worst figure | corner | source |
 |---|---|---|---|---|
-| startup_pg_valid | vout at the first pg edge at least 1.50 V | 1.700 V | ff | extracted chain |
-| startup_holds | vout at least 1.40 V over 20 us after pg | 1.526 V | ff | extracted chain |
-| regulation_tester_max | vout at most 1.95 V with the tester clock running, 1.00 V, no load | 1.868 V | ss | extracted chain |
-| monitor_clock_pg | clk_out at 9 to 11 MHz in test mode while pg is high | 10.33 MHz | tt | extracted chain |
-| recovery_pg_valid | vout at the first pg edge after vout is pulled to 0 V and released, at least 1.50 V | 1.698 V | ff | extracted chain |
-| recovery_time | that pg edge within 300 us of the release | 16.0 us | ss | extracted chain |
+| startup_pg_valid | vout at the first pg edge at least 1.50 V | 1.705 V | ff | extracted chain |
+| startup_holds | vout at least 1.40 V over 20 us after pg | 1.530 V | ff | extracted chain |
+| regulation_tester_max | vout at most 1.95 V with the tester clock running, 1.00 V, no load | 1.859 V | ss | extracted chain |
+| monitor_clock_pg | clk_out at 9 to 11 MHz in test mode while pg is high | 9.84 MHz | tt | extracted chain |
+| recovery_pg_valid | vout at the first pg edge after vout is pulled to 0 V and released, at least 1.50 V | 1.696 V | ff | extracted chain |
+| recovery_time | that pg edge within 300 us of the release | 17.1 us | ss | extracted chain |
 | pg_rise_mismatch_extremes | 1.65 to 1.75 V after trim, 20 seeds at ss and ff | 1.687 to 1.712 V | ff | schematic |
 | pg_trim_code_spare | pgtrim codes 1 to 14 over those seeds | codes 3 to 13 | ss, ff | schematic |
 | regulation_ff_cold_min | vout at least 1.40 V at ff 0 C, 1.00 V, no load | 1.599 V | ff 0 C | extracted chain |
-| regulation_ff_cold_max | vout at most 1.95 V, same case | 1.798 V | ff 0 C | extracted chain |
+| regulation_ff_cold_max | vout at most 1.95 V, same case | 1.820 V | ff 0 C | extracted chain |
 | counter_match_shifter | counter_match at ss 0 C, vin 0.70 V against vddio 1.98 V | 0 counts | ss 0 C | schematic, counter RTL under d_cosim |
-| model_coldstart | power-good within 300 us of a step to 0.70 V, judged on the model | 23.18 us | ss | model |
+| model_coldstart | power-good within 300 us of a step to 0.70 V, judged on the model | 26.53 us | ss | model |
+| model_agreement_out_of_sample | model power-good time within 15 % of the transistors at 1.00 V with no load, ss and ff | 3.3 % | ff | model against extracted chain |
+| oscillator_trimmed_mismatch | 9 to 11 MHz after trim at 27 C, 0.80 V, 20 seeds at tt, ss and ff | 9.59 to 10.42 MHz | tt | schematic |
+| oscillator_trim_code_spare | ftrim codes 1 to 6 over those seeds | codes 1 to 6 | ff, ss | schematic |
+| oscillator_untrimmed_sigma | untrimmed sigma at most 3 % of the mean over those seeds (missed, in signoff/pending) | 4.85 % | ss | schematic |
 
-The project row model_agreement_out_of_sample (the model's power-good time within 15 % of the transistors at 1.00 V with no load, at ss and ff) came after that run. Its figures, 4.1 % at ss and 5.5 % at ff from `signoff sim signoff/siccoldstart.toml model --corner ss,ff --at vdd=1.00 --at iload=0` (model against extracted chain), are in doc/model.md.
+model_agreement_out_of_sample is 1.2 % at ss and 3.3 % at ff (doc/model.md).
 
-Trim codes found at 27 C by the benches (ftrim, pgtrim): tt 3 and 8, ss 5 and 5, ff 1 and 10. Each leaves a code to spare at both ends.
+Trim codes found at 27 C by the benches (ftrim, pgtrim): tt 3 and 8, ss 5 and 5, ff 2 and 10. Each leaves a code to spare at both ends.
 
-Over whole regulation cycles, apart from the bench's start (vout_cycle_min_v and vout_cycle_max_v), vout stays between 1.566 and 1.774 V at tt with 1 uA and between 1.523 and 1.854 V over every corner, input and load (extracted chain). The input power is 28.5 uW at 0.80 V with 1 uA.
+Over whole regulation cycles, apart from the bench's start (vout_cycle_min_v and vout_cycle_max_v), vout stays between 1.573 and 1.754 V at tt, 0.70 V with 1 uA and between 1.527 and 1.898 V over every corner, input and load (extracted chain). The input power is 32.6 uW at 0.80 V with 1 uA.
 
-A few of the plan's internal budgets are missed while every row above is met. At ss 0 C 0.70 V the phase non-overlap is 19.6 ns (budget 8 ns) and the diode conduction window is 72.9 % of the half period (budget 75 %), while a phase takes 3.6 ns from 10 % to 90 % of its swing under load, inside its 7 ns budget (`make sizing`, extracted 24-stage chain). The 74 ns that the sizing bench once reported was timed from a coupling bump on the idle phase to the next edge. The power-good hysteresis is 37 to 41 mV at ss (budget 50 to 80 mV, pg_trim at the process corner; 33 to 44 mV over the 20 seeds). The drawn chain takes 0.061 mm2 against the plan's estimate of 0.05 mm2. The notes in doc/notes/ give the cause of each.
+A few of the plan's internal budgets are missed while every row above is met. At ss 0 C 0.70 V the phase non-overlap is 19.6 ns (budget 8 ns) and the diode conduction window is 72.9 % of the half period (budget 75 %), while a phase takes 3.6 ns from 10 % to 90 % of its swing under load, inside its 7 ns budget (`make sizing`, extracted 24-stage chain). The 74 ns that the sizing bench once reported was timed from a coupling bump on the idle phase to the next edge. The power-good hysteresis is 37 to 41 mV at ss (budget 50 to 80 mV, pg_trim at the process corner; 33 to 44 mV over the 20 seeds). The drawn chain takes 0.061 mm2 against the plan's estimate of 0.05 mm2. On nominal devices at 27 C and 0.80 V the ring's untrimmed frequency spans 1.63 over tt, ss, ff, sf and fs (7.46 MHz at fs to 12.19 MHz at ff, budget 1.40). The ring's bias draws up to 3.77 uA while the ring is stopped (ff, 70 C, 1.00 V, `make ring-supply`), against a budget of 2 uA. The notes in doc/notes/ give the cause of each.
 
-Every row of the specification is built and met. What is not met is listed in signoff/pending, which `.ci/run` prints: regulation from empty stage nodes with a late input (ss, 1 uA), a case outside the specification's regulation bench, dips below 1.40 V and is listed there with its figure, and the planted fault well_tie_cathode_start stays a listed miss because the cold start survives it (the same patch is caught by input_power). The whole of `.ci/run` took 28 minutes on 8 cores (1675 s, of which 17 minutes went to the specification rows and 10 to the planted faults).
+Every row of the specification is built and met. What is not met is listed in signoff/pending, which `.ci/run` prints: the ring's untrimmed sigma (4.85 % at worst against the project's 3 %), regulation from empty stage nodes with a late input (ss, 1 uA), a case outside the specification's regulation bench, dips below 1.40 V and is listed there with its figure, and the planted fault well_tie_cathode_start stays a listed miss because the cold start survives it (the same patch is caught by input_power). The whole of `.ci/run` took 28 minutes on 8 cores (1675 s, of which 17 minutes went to the specification rows and 10 to the planted faults).
 
 ## Blocks
 
@@ -143,7 +147,7 @@ doc/notes/dickson-layout.md gives the drawn structure and the extracted capacita
 | startup | trims both codes at 27 C at its process corner, then steps the source from 0 V to the corner's input in 1 us and runs until 20 us after pg. A start whose vout rises less than 1 mV over 200 cycles of 10 MHz ends there and prints vout_end_v and t_stall_us but no t_pg_us |
 | regulation | trims, then starts with vin present, vout at 1.60 V and the stage nodes on a staircase, and runs until three pg rises. It prints the lowest and highest vout over the whole record, which the rows judge, and over whole regulation cycles (vout_cycle_min_v, vout_cycle_max_v) |
 | regulation_tester | as regulation, with test_en and test_ext high and a 10 MHz tester clock |
-| osc_trim | searches ftrim at 27 C and 0.80 V by bisection, starting from the untrimmed code 4, in one transient that carries the ring from code to code (a fresh start waits 10 us for the bias before it reads periods), then reads the trimmed and untrimmed frequency at the run's conditions, reusing the search's readings where those are the trim's own. The mismatch rows run it for 20 fixed seeds at each corner. With `--at sweep=1` it also reads the codes that the search passed over, for the datasheet curve |
+| osc_trim | searches ftrim at 27 C and 0.80 V by bisection, starting from the untrimmed code 4, in one transient that carries the ring from code to code (a fresh start waits 4 us for the bias before it reads periods), then reads the trimmed and untrimmed frequency at the run's conditions, reusing the search's readings where those are the trim's own. The mismatch rows run it for 20 fixed seeds at each corner. With `--at sweep=1` it also reads the codes that the search passed over, for the datasheet curve |
 | pg_trim | searches pgtrim at 27 C by bisection, on a fast vout triangle first and then on a slow one, which decides, then measures the thresholds at the run's temperature |
 | regulation_monitor | as regulation in test mode with the ring on clk_out, and reads clk_out while pg is high |
 | recovery | trims, starts in regulation, pulls vout to 0 V through 100 ohm for 2 us after the first pg edge, and runs until the first pg edge with vout above 1.50 V after the release |

@@ -59,32 +59,34 @@ The pump can lift an unloaded vout far above its rating. With the detector disab
 
 ## Electrical characteristics
 
-Every figure below comes from `signoff run signoff/siccoldstart.toml` in the `.ci/run` of commit 50f1e50 on a fresh clone, except the pump current, which comes from `signoff run signoff/dickson.toml` on commit a081f64. That commit builds the chain with 24 stages instead of 22 and simulates its extraction with the kit's deep n-well sidewall beside each island. With both, the power-good time at ss is 26.68 us and the highest regulated vout at ss, 1.00 V with no load is 1.863 V (single `signoff sim` runs, extracted). The corners are tt (27 C, 0.80 V input, vddio 1.80 V), ss (0 C, 0.70 V, 1.62 V, high resistance and capacitance) and ff (70 C, 1.00 V, 1.98 V, low resistance and capacitance), each with the input and load that a row names and its own 27 C trim codes. Min and max are over the three corners and typ is tt. The source column says what was simulated. "Extracted" is the capacitance extraction of the drawn Dickson chain with the other blocks as schematics, "schematic" is the row's blocks as xschem netlists with junction areas and estimated wire loads, and "model" is the real-number model with parameters from block runs of the same corner.
+Every figure below comes from `signoff run signoff/siccoldstart.toml` and `signoff run signoff/dickson.toml` in the `.ci/run` of commit 13550d8 on a fresh clone. The chain has 24 stages, and its extraction is simulated with the kit's deep n-well sidewall beside each island. The corners are tt (27 C, 0.80 V input, vddio 1.80 V), ss (0 C, 0.70 V, 1.62 V, high resistance and capacitance) and ff (70 C, 1.00 V, 1.98 V, low resistance and capacitance), each with the input and load that a row names and its own 27 C trim codes. Min and max are over the three corners and typ is tt. The source column says what was simulated. "Extracted" is the capacitance extraction of the drawn Dickson chain with the other blocks as schematics, "schematic" is the row's blocks as xschem netlists with junction areas and estimated wire loads, and "model" is the real-number model with parameters from block runs of the same corner.
 
 | parameter | conditions | min | typ | max | unit | limit | source |
 |---|---|---|---|---|---|---|---|
-| power-good time | 1 us step to 0.70 V, 20 pF, 1 uA | 7.28 (ff) | 11.07 | 24.51 (ss) | us | at most 300 | extracted |
-| first full pump clock | same | 0.61 (ff) | 0.90 | 1.00 (ss) | us | at most 20 | extracted |
-| vout at the first pg edge | same | 1.700 (ff) | 1.746 | 1.766 (ss) | V | at least 1.50 | extracted |
-| regulated vout, lowest | 0.70 and 1.00 V, 0 and 1 uA, from 1.60 V | 1.523 (ff, 1.00 V, 1 uA) | 1.562 | | V | at least 1.40 | extracted |
-| regulated vout, highest | same | | 1.829 | 1.854 (ss, 1.00 V, no load) | V | at most 1.95 | extracted |
-| input power in regulation | 0.80 V, 1 uA | | 28.5 | | uW | at most 60 | extracted |
-| pump current into 1.85 V | 0.70 V, 6 MHz phases | 3.43 (ss, low capacitors) | 5.04 | 5.54 (ff) | uA | at least 1.65 | extracted, signoff/dickson.toml |
+| power-good time | 1 us step to 0.70 V, 20 pF, 1 uA | 9.90 (ff) | 15.39 | 29.67 (ss) | us | at most 300 | extracted |
+| first full pump clock | same | 0.62 (ff) | 0.90 | 1.00 (ss) | us | at most 20 | extracted |
+| vout at the first pg edge | same | 1.705 (ff) | 1.747 | 1.764 (ss) | V | at least 1.50 | extracted |
+| regulated vout, lowest | 0.70 and 1.00 V, 0 and 1 uA, from 1.60 V | 1.527 (ff, 1.00 V, 1 uA) | 1.567 | | V | at least 1.40 | extracted |
+| regulated vout, highest | same | | 1.859 | 1.898 (ss, 1.00 V, no load) | V | at most 1.95 | extracted |
+| input power in regulation | 0.80 V, 1 uA | | 32.6 | | uW | at most 60 | extracted |
+| pump current into 1.85 V | 0.70 V, 6 MHz phases | 3.41 (ss, low capacitors) | 5.03 | 5.53 (ff) | uA | at least 1.65 | extracted, signoff/dickson.toml |
 | rising threshold, trimmed | 27 C | 1.688 (ff) | 1.702 | 1.703 (ss) | V | 1.65 to 1.75 | schematic |
 | rising threshold, trimmed, 20 mismatch seeds | 27 C, tt | 1.688 | | 1.712 | V | 1.65 to 1.75 | schematic |
 | rising threshold, trimmed | 0 and 70 C | 1.669 (ff, 70 C) | 1.684 to 1.718 | 1.726 (ss, 0 C) | V | 1.50 to 1.85 | schematic |
 | falling threshold, trimmed | 27 C | 1.615 (ff) | 1.648 | 1.665 (ss) | V | | schematic |
 | hysteresis | 0 to 70 C | 36.5 (ss, 0 C) | 51 to 56 | 74.6 (ff, 70 C) | mV | | schematic |
 | rising threshold, untrimmed | 27 C, code 8 | 1.635 (ff) | 1.702 | 1.777 (ss) | V | reported | schematic |
-| oscillator, trimmed | 27 C, 0.80 V | 9.82 (ff) | 10.33 | 10.33 (tt) | MHz | 9 to 11 | schematic |
-| oscillator at the corner, 27 C code | corner's temperature and input | 6.94 (ss, 0 C, 0.70 V) | 10.33 | 10.33 (tt) | MHz | at least 2 | schematic |
-| oscillator, untrimmed | 27 C, 0.80 V, code 4 | 9.37 (ss) | 11.00 | 12.34 (ff) | MHz | reported | schematic |
-| clk_out in test mode while pg is high | 0.80 V, 1 uA | | 10.33 | | MHz | 9 to 11 | extracted |
-| recovery after vout pulled to 0 V | 1 uA | 2.5 (ff) | 4.5 | 16.0 (ss) | us | at most 300 | extracted |
+| oscillator, trimmed | 27 C, 0.80 V | 9.66 (tt) | 9.66 | 10.20 (ff) | MHz | 9 to 11 | schematic |
+| oscillator, trimmed, 20 mismatch seeds | 27 C, 0.80 V, tt, ss and ff | 9.59 | | 10.42 | MHz | 9 to 11 | schematic |
+| oscillator at the corner, 27 C code | corner's temperature and input | 6.78 (ss, 0 C, 0.70 V) | 9.66 | 12.53 (ff, 70 C, 1.00 V) | MHz | at least 2 | schematic |
+| oscillator, untrimmed | 27 C, 0.80 V, code 4 | 9.21 (ss) | 10.58 | 12.21 (ff) | MHz | reported | schematic |
+| oscillator, untrimmed sigma over mean, 20 mismatch seeds | 27 C, 0.80 V | 4.42 (ff) | 4.46 | 4.85 (ss) | % | at most 3 (project) | schematic |
+| clk_out in test mode while pg is high | 0.80 V, 1 uA | | 9.84 | | MHz | 9 to 11 | extracted |
+| recovery after vout pulled to 0 V | 1 uA | 2.0 (ff) | 4.8 | 17.1 (ss) | us | at most 300 | extracted |
 | counter code against clk_out edges | every corner, pg low and high | 0 | 0 | 0 | counts | at most 1 | schematic |
-| model against transistors, power-good time | 0.70 V, 1 uA | 0.3 (tt) | 0.3 | 5.4 (ss) | % | at most 15 | model against extracted |
+| model against transistors, power-good time | 0.70 V, 1 uA | 0.6 (tt) | 0.6 | 10.6 (ss) | % | at most 15 | model against extracted |
 
-In the threshold row at 0 and 70 C, min and max are taken over the three corners at both temperatures, and typ gives tt at 70 C and at 0 C. At the corner's own conditions the oscillator runs at 9.76 MHz at ff (70 C, 1.00 V). The stretch rows are a cold start from 0.55 V at tt, which stalls with vout at 1.4 mV and gives no power-good (extracted), and power-good within 80 us, which every corner meets (24.5 us at worst).
+In the threshold row at 0 and 70 C, min and max are taken over the three corners at both temperatures, and typ gives tt at 70 C and at 0 C. At the corner's own conditions the oscillator runs at 12.53 MHz at ff (70 C, 1.00 V). The stretch rows are a cold start from 0.55 V at tt, whose transient ngspice stops at 8.4 us with its time step too small, so it gives no figure (extracted, doc/notes/coldstart-0v55-timestep.md), and power-good within 80 us, which every corner meets (29.7 us at worst).
 
 ## Trim codes
 
@@ -92,29 +94,29 @@ The codes are set at 27 C by the procedure in doc/trim_procedure.md. The benches
 
 | corner | ftrim | frequency at 27 C, 0.80 V | pgtrim | rising threshold at 27 C |
 |---|---|---|---|---|
-| tt | 3 | 10.33 MHz | 8 | 1.702 V |
-| ss | 5 | 9.90 MHz | 5 | 1.703 V |
-| ff | 1 | 9.82 MHz | 10 | 1.688 V |
+| tt | 3 | 9.66 MHz | 8 | 1.702 V |
+| ss | 5 | 9.85 MHz | 5 | 1.703 V |
+| ff | 2 | 10.20 MHz | 10 | 1.688 V |
 
-An ftrim step is 0.5 to 0.85 MHz (5 to 8 %), and a pgtrim step 25 mV at vout. Over the 20 mismatch seeds at ss and ff the pgtrim codes run from 3 to 13, so a code is left to spare at each end.
+An ftrim step is 0.5 to 1.5 MHz (7.0 to 10.2 %, the largest at ff from code 6 to 7), and a pgtrim step 25 mV at vout. Over the 20 mismatch seeds at each of tt, ss and ff the ftrim codes run from 1 to 6 and the trimmed frequency from 9.59 to 10.42 MHz. Over the 20 mismatch seeds at ss and ff the pgtrim codes run from 3 to 13, so a code is left to spare at each end.
 
 ## Ring oscillator over input and temperature
 
-Each corner on its own 27 C code (tt 3, ss 5, ff 1), input behind 10 ohm, pg low, clk_int loaded by the test mux, read over ten periods from 20 us after the step (`make ring-supply`, benches/design/ring_osc_supply.sp, schematic); from 0.55 V over five periods from 60 us, at the corner's own temperature. The stopped current is the input current with pg held high from the step, when only the bias runs.
+Each corner on its own 27 C code (tt 3, ss 5, ff 2), input behind 10 ohm, pg low, clk_int loaded by the test mux, read over ten periods from 20 us after the step (`make ring-supply` on commit 13550d8, benches/design/ring_osc_supply.sp, schematic); from 0.55 V over five periods from 60 us, at the corner's own temperature. The stopped current is the input current with pg held high from the step, when only the bias runs. This bench steps at 1 ns where osc_trim steps at 0.5 ns, and reads tt at 27 C and 0.80 V 2 % higher (9.88 MHz against 9.66 MHz).
 
 | corner | temperature | 0.55 V | 0.70 V | 0.80 V | 1.00 V | stopped, 0.80 V | stopped, 1.00 V |
 |---|---|---|---|---|---|---|---|
-| tt | 0 C | | 8.54 MHz | 9.30 MHz | 8.81 MHz | | |
-| tt | 27 C | 6.91 MHz | 9.97 MHz | 10.32 MHz | 9.31 MHz | 0.71 uA | 0.88 uA |
-| tt | 70 C | | 11.63 MHz | 11.45 MHz | 9.95 MHz | | |
-| ss | 0 C | 3.04 MHz | 6.94 MHz | 8.26 MHz | 9.26 MHz | 0.51 uA | 0.64 uA |
-| ss | 27 C | | 8.64 MHz | 9.90 MHz | 10.20 MHz | | |
-| ss | 70 C | | 11.08 MHz | 11.86 MHz | 11.02 MHz | | |
-| ff | 0 C | | 9.16 MHz | 9.06 MHz | 8.02 MHz | | |
-| ff | 27 C | | 10.17 MHz | 9.82 MHz | 8.54 MHz | | |
-| ff | 70 C | 11.09 MHz | 12.21 MHz | 11.53 MHz | 9.75 MHz | 1.36 uA | 1.60 uA |
+| tt | 0 C | | 8.33 MHz | 9.53 MHz | 11.14 MHz | | |
+| tt | 27 C | 5.06 MHz | 8.85 MHz | 9.88 MHz | 10.83 MHz | 1.71 uA | 1.94 uA |
+| tt | 70 C | | 9.35 MHz | 10.18 MHz | 10.86 MHz | | |
+| ss | 0 C | 1.38 MHz | 6.84 MHz | 9.22 MHz | 11.78 MHz | 1.48 uA | 1.71 uA |
+| ss | 27 C | | 8.06 MHz | 10.00 MHz | 12.20 MHz | | |
+| ss | 70 C | | 9.29 MHz | 10.75 MHz | 12.21 MHz | | |
+| ff | 0 C | | 9.13 MHz | 9.97 MHz | 11.27 MHz | | |
+| ff | 27 C | | 9.65 MHz | 10.56 MHz | 11.60 MHz | | |
+| ff | 70 C | 8.43 MHz | 10.93 MHz | 11.67 MHz | 13.21 MHz | 3.33 uA | 3.77 uA |
 
-The ring stays at or below 15 MHz at 1.00 V at every corner and temperature (11.02 MHz at worst, ss 70 C) and runs from 0.55 V at every corner, at 3.04 MHz at ss 0 C once its bias has come up. Over 20 mismatch seeds its untrimmed frequency has a sigma of 24 to 27 % of the mean at 27 C and 0.80 V, so the 3-bit trim does not bring every die within 9 to 11 MHz; signoff/pending lists the two rows and doc/notes/ring_osc-mismatch.md the design that met them and why it was withdrawn.
+The ring stays at or below 15 MHz at 1.00 V at every corner and temperature (13.21 MHz at worst, ff 70 C) and runs from 0.55 V at every corner, at 1.38 MHz at ss 0 C, where its first cycle comes about 19 us after the step. From 0.70 to 1.00 V its frequency rises by 22 % at tt 27 C, 21 % at ff 70 C, 34 % at tt 0 C and 72 % at ss 0 C. The stopped bias draws up to 3.77 uA (ff, 70 C, 1.00 V), above the plan's 2 uA, because the core resistor that sets the trim range is shorter than before. Over 20 mismatch seeds at each of tt, ss and ff its untrimmed frequency has a sigma of 4.4 to 4.9 % of the mean at 27 C and 0.80 V, above the 3 % of the project's row, and the trim still brings every seed within 9 to 11 MHz with a code to spare; doc/notes/ring_osc-mismatch.md gives the design and the attempts at the sigma.
 
 ## Regulation window
 
@@ -130,7 +132,7 @@ The window lies between the falling threshold less the restart droop and the ris
 
 ## Curves
 
-Each curve is drawn by scripts/curves.py from the runs that `make curves` makes (signoff sim of the named bench into build/curves/), here at commit 803c3e7, whose circuits are those of 50f1e50. The model's start time comes from the table of `make model-sweep`. The cold-start times in the first curve equal those of the CI run.
+Each curve is drawn by scripts/curves.py from the runs that `make curves` makes (signoff sim of the named bench into build/curves/). The frequency curve was drawn at commit 13550d8, for the present ring. The other curves, and the table of `make model-sweep` that the model's start time comes from, are from commit 803c3e7, whose ring was the one before, so their cold starts are those of that ring (11.07 us at tt, against 15.39 us in the CI run above).
 
 ![Cold start at tt, ss and ff](curve_coldstart.png)
 
@@ -146,7 +148,7 @@ Rising and falling thresholds with the code trimmed at 27 C, at 0, 27 and 70 C (
 
 ![Ring frequency against code](curve_frequency.png)
 
-Ring frequency at each ftrim code at 27 C and 0.80 V (osc_trim bench, ring and test mux, schematic). The shaded band is 10 MHz +/- 10 %.
+Ring frequency at each ftrim code at 27 C and 0.80 V (`signoff sim signoff/siccoldstart.toml osc_trim --corner tt,ss,ff --at sweep=1` on commit 13550d8, ring and test mux, schematic). The shaded band is 10 MHz +/- 10 %.
 
 ![Model start time against input](curve_model_start.png)
 

@@ -6,7 +6,7 @@ The cold-start model (model/coldstart_model.sv) follows the macro from a 1 us in
 
 The source steps from 0 V to the input over 1 us and feeds vin through 10 ohm. vin is the source voltage less 10 ohm times the input current of the half period before, which is the charge the phases and the input diode drew.
 
-The ring runs from its start delay after the step, at the frequency of its table at the present vin times its start factor, and stops while pg is high. The start factor is the ring's frequency after its start over its settled frequency, a table of the time since the start: the ring's bias overshoots after the start-up kick and settles over microseconds (twice the settled frequency at tt and four times at ff for the first microsecond, 1.05 at ss, back to 1 within about 10 us), and the factor runs on through pg, since the bias keeps running. After pg falls it runs again after its restart delay. While the ring is stopped or not yet running, both phases are low and the chain conducts in 20 ns steps.
+The ring runs from its start delay after the step, at the frequency of its table at the present vin times its start factor, and stops while pg is high. The start factor is the ring's frequency after its start over its settled frequency, a table of the time since the start: a ring whose bias overshoots after its start-up kick runs fast for its first microseconds. The present ring approaches its settled frequency from below, and its factor peaks at 1.0001 to 1.0051 in the block runs of the model rows (ring_boost_peak). The factor runs on through pg, since the bias keeps running. After pg falls it runs again after its restart delay. While the ring is stopped or not yet running, both phases are low and the chain conducts in 20 ns steps.
 
 At each phase edge every stage node moves by C/(C+Cs) of the edge, with the high level of a phase equal to its measured Vphi/vin times vin. Every diode then conducts over the half period less the non-overlap. A diode between capacitances Ca and Cb discharges their difference through its own forward law, so its drop falls from Vd0 to the Vd at which
 
@@ -59,24 +59,26 @@ You can run the model by hand on a parameter file that a bench has written:
 
 The model's recipe was chosen on the three cold starts at 0.70 V and 1 uA in the first table below, which model_agreement grades. The ring's start factor (ring_boost) came later, and on the same cases: a ring sized for matching, since withdrawn (doc/notes/ring_osc-mismatch.md), overshot after its start and left the model 30.3 % slow at ff and 8.4 % at tt, and the factor was added to follow the ring's own clock; the phase-edge term that was tried with it is not in the model. The out-of-sample cases were run after that choice, with nothing changed for them. The ring's start as the first steady run of edges and the swing as the median high less the median low level were chosen at tt (doc/notes/model-first-cut.md), and the hold level of the swing run (vout at 0.85 V) at ss (doc/notes/model-phase-swing.md). Those figures are in sample, so they show that the recipe fits the cases that chose it and no more.
 
-Each figure below comes from one run of `signoff sim signoff/siccoldstart.toml model --corner CORNER` at 0.70 V and 1 uA. The model's time is from the model with its block parameters, and the transistor time is from the bench's own cold start with the extracted chain. The limit is the specification's 15 %.
+Each figure below comes from the model bench of `signoff run signoff/siccoldstart.toml` in the `.ci/run` of commit 13550d8, at 0.70 V and 1 uA. The model's time is from the model with its block parameters, and the transistor time is from the bench's own cold start with the extracted chain. The limit is the specification's 15 %. The bench times are wall times on 8 cores shared with the rest of that run.
 
 | corner | model t_pg | transistor t_pg | error | bench time |
 |---|---|---|---|---|
-| tt, 27 C | 11.10 us | 11.07 us | 0.3 % | 3 min 46 s |
-| ss, 0 C | 23.18 us | 24.51 us | 5.4 % | 5 min 16 s |
-| ff, 70 C | 7.12 us | 7.28 us | 2.1 % | 3 min 52 s |
+| tt, 27 C | 15.29 us | 15.39 us | 0.6 % | 9 min 45 s |
+| ss, 0 C | 26.53 us | 29.67 us | 10.6 % | 11 min 21 s |
+| ff, 70 C | 9.99 us | 9.90 us | 0.9 % | 9 min 49 s |
 
-The project row model_agreement_out_of_sample grades the model out of sample, at 1.00 V with no load, which differs from the cases above in both input and load and chose nothing in the model. It runs at ss, where the recipe moved the error most, and at ff, whose start is the shortest, so that the fixed delays (the ring's start and the detector's delay) weigh most. The two rows marked "outside CI" move one condition at a time at ss. Each figure is from one run of `signoff sim signoff/siccoldstart.toml model --corner CORNER --at vdd=VIN --at iload=LOAD` (model against extracted chain). The same limit of 15 % applies.
+The ss error grew from 5.4 % with the ring before (23.18 us against 24.51 us) when the present ring came in. Its cause has not been analysed yet.
+
+The project row model_agreement_out_of_sample grades the model out of sample, at 1.00 V with no load, which differs from the cases above in both input and load and chose nothing in the model. It runs at ss, where the recipe moved the error most, and at ff, whose start is the shortest, so that the fixed delays (the ring's start and the detector's delay) weigh most. The two rows marked "outside CI" move one condition at a time at ss, and were run on the ring before the present one. The first two rows come from the same CI run as above, the others from single runs of `signoff sim signoff/siccoldstart.toml model --corner CORNER --at vdd=VIN --at iload=LOAD` (model against extracted chain). The same limit of 15 % applies.
 
 | corner | input, load | model t_pg | transistor t_pg | error | bench time |
 |---|---|---|---|---|---|
-| ss, 0 C | 1.00 V, no load | 4.61 us | 4.43 us | 4.1 % | 3 min 18 s |
-| ff, 70 C | 1.00 V, no load | 3.37 us | 3.57 us | 5.5 % | 3 min 2 s |
-| ss, 0 C (outside CI) | 0.70 V, no load | 18.70 us | 19.51 us | 4.1 % | 4 min 26 s |
-| ss, 0 C (outside CI) | 1.00 V, 1 uA | 4.71 us | 4.62 us | 2.1 % | 3 min 50 s |
+| ss, 0 C | 1.00 V, no load | 5.88 us | 5.95 us | 1.2 % | 10 min 38 s |
+| ff, 70 C | 1.00 V, no load | 4.19 us | 4.06 us | 3.3 % | 10 min 39 s |
+| ss, 0 C (outside CI, ring before) | 0.70 V, no load | 18.70 us | 19.51 us | 4.1 % | 4 min 26 s |
+| ss, 0 C (outside CI, ring before) | 1.00 V, 1 uA | 4.71 us | 4.62 us | 2.1 % | 3 min 50 s |
 
-At 1.00 V the first pg edge comes with vout at 1.92 V at ss on the transistors and 1.91 V in the model, well above the rising threshold of 1.73 V, because the chain climbs fast and the detector's delay (0.41 us at ss) is then worth about 0.2 V. The model gets this right because it applies the delay that the detector's two ramps measure.
+With the ring before, at 1.00 V the first pg edge came with vout at 1.92 V at ss on the transistors and 1.91 V in the model, well above the rising threshold of 1.73 V, because the chain climbs fast and the detector's delay (0.41 us at ss) is then worth about 0.2 V. The model gets this right because it applies the delay that the detector's two ramps measure.
 
 ## Sweep over inputs and loads
 

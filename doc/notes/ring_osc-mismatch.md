@@ -19,7 +19,7 @@ The bias core is a beta multiplier in weak inversion, I = n UT ln(8) / R. Its n 
 
 Each stage steers its two starve currents either to the ring node (MPi, MNi) or away to the opposite rail (MPx, MNx), so the starve drains u and d stay near one voltage through a switch-over and the starve devices stay in saturation. The dump gates are a NAND and a NOR with run, one gate later than the input, so a stopped ring draws only its bias. After the trip of its squaring inverter, MPsp and MNsp snap the ring node to its rail, so every ramp starts from a rail. MNu (4.5/1 um) and MPt (3/1 um) are MOS loads on u and d. Their charge follows the threshold, so they slow the ring at ff and speed it at ss, and MNu at 4.5 um2 brings ff and ss to within 1.33 of each other at code 4 (1.46 with MNu at 3 um2).
 
-The core resistor is 28 fixed units and a ladder of seven segments of 3, 3, 3, 4, 4, 4 and 5 units. Code c grounds the ladder tap that leaves 28, 31, 34, 37, 41, 45, 49 or 54 units (code 7 to code 0) through a three-level tree of nfet switches on ftrim and its complements, so each code step is 8.8 to 10.8 % of the resistor and 7.5 to 9.7 % of the frequency, and the eight codes span 1.84 at tt. A binary trim that shorts 1, 2 and 4 units cannot span more than 1.7 with steps of at most 10 %.
+The core resistor is 28 fixed units and a ladder of seven segments of 3, 3, 3, 4, 4, 4 and 5 units. Code c grounds the ladder tap that leaves 28, 31, 34, 37, 41, 45, 49 or 54 units (code 7 to code 0) through a three-level tree of nfet switches on ftrim and its complements, so each code step is 8.8 to 10.8 % of the resistor and 7.0 to 10.2 % of the frequency (`signoff sim signoff/siccoldstart.toml osc_trim --corner tt,ss,ff --at sweep=1`), and the eight codes span 1.82 at tt (7.46 to 13.61 MHz). The one step above 10 % is ff's from code 6 to 7, which none of the 20 seeds at ff reaches. A binary trim that shorts 1, 2 and 4 units cannot span more than 1.7 with steps of at most 10 %.
 
 The start-up node ke follows the input step through its weak stacked pull-up (MPw0, MPw1). While ke is high, MNkick (2/0.5 um) pulls the core's p node pb down. Once nb has risen, MNsn pulls ke low and the kick ends before nb reaches its settled level, so the ring approaches its settled frequency from below.
 
@@ -31,9 +31,9 @@ The stop and run latch is the released one. The loop NAND of stage 0 holds r0 hi
 
 | corner | untrimmed, code 4 | sigma / mean | ftrim codes | trimmed |
 |---|---|---|---|---|
-| tt | 9.62 to 11.50 MHz | 4.42 % | 2 to 4 | 9.59 to 10.42 MHz |
+| tt | 9.62 to 11.50 MHz | 4.46 % | 2 to 4 | 9.59 to 10.42 MHz |
 | ss | 8.33 to 10.05 MHz | 4.85 % | 4 to 6 | 9.69 to 10.26 MHz |
-| ff | 11.12 to 13.30 MHz | 4.43 % | 1 to 3 | 9.64 to 10.30 MHz |
+| ff | 11.12 to 13.30 MHz | 4.42 % | 1 to 3 | 9.64 to 10.30 MHz |
 
 The same run on nominal devices: tt 10.58 MHz untrimmed, code 3, 9.66 MHz; ss 9.21 MHz, code 5, 9.85 MHz; ff 12.21 MHz, code 2, 10.20 MHz. At ss, 0 C and 0.70 V the ring runs at 6.78 MHz on its 27 C code (oscillator_floor).
 
