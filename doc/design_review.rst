@@ -565,11 +565,11 @@ edge at the top input and the drawn ring and detector, and are not built yet.
        so its eight codes span 1.82 at tt in steps of 7.0 to 10.2 %, and a MOS load
        on each stage's p starve drain brings ss and ff within 1.33 of each
        other. doc/notes/ring_osc-mismatch.md.
-     - ``signoff sim signoff/siccoldstart.toml osc_trim --corner tt,ss,ff
-       --samples 20`` (schematic): trimmed 9.59 to 10.42 MHz on codes 2 to 4
+     - osc_trim in the ``.ci/run`` of commit 3dc1281 (schematic, 20 seeds
+       at each corner): trimmed 9.57 to 10.42 MHz on codes 2 to 4
        (tt), 4 to 6 (ss) and 1 to 3 (ff), so oscillator_trimmed_mismatch and
-       oscillator_trim_code_spare are met. The untrimmed sigma is 4.46 %
-       (tt), 4.85 % (ss) and 4.42 % (ff) against the 3 % budget, because the
+       oscillator_trim_code_spare are met. The untrimmed sigma is 4.42 %
+       (tt), 4.80 % (ss) and 4.39 % (ff) against the 3 % budget, because the
        core mirror's ratio and the n diode reach both sides of every stage.
        oscillator_untrimmed_sigma stands in signoff/pending with three
        recorded attempts.

@@ -41,7 +41,7 @@ make test
 
 ## Results
 
-The figures below were measured by `.ci/run` on a fresh clone of commit 13550d8, whose circuits and logic this page describes: `signoff run signoff/siccoldstart.toml` for the whole circuit and `signoff run signoff/dickson.toml` for the drawn chain. The source column says what was simulated. "Extracted chain" means the capacitance extraction of the drawn Dickson chain with the other blocks as schematics (leaf cells netlisted from xschem with junction areas, the top level with the estimated wire loads of the blocks that are not drawn). "Schematic" means the row's own blocks as schematics, none of them drawn. "Model" means the real-number model with its parameters from block runs at the same corner on the extracted chain. The logic and flow rows run once, with no analog corner. Corners are tt (27 C, 0.80 V), ss (0 C, 0.70 V, high resistance and capacitance) and ff (70 C, 1.00 V, low resistance and capacitance), each with the input and load that the row names. The worst corner is given.
+The figures below were measured by `.ci/run` on a fresh clone of commit 3dc1281, whose circuits, benches and logic this page describes: `signoff run signoff/siccoldstart.toml` for the whole circuit and `signoff run signoff/dickson.toml` for the drawn chain. The source column says what was simulated. "Extracted chain" means the capacitance extraction of the drawn Dickson chain with the other blocks as schematics (leaf cells netlisted from xschem with junction areas, the top level with the estimated wire loads of the blocks that are not drawn). "Schematic" means the row's own blocks as schematics, none of them drawn. "Model" means the real-number model with its parameters from block runs at the same corner on the extracted chain. The logic and flow rows run once, with no analog corner. Corners are tt (27 C, 0.80 V), ss (0 C, 0.70 V, high resistance and capacitance) and ff (70 C, 1.00 V, low resistance and capacitance), each with the input and load that the row names. The worst corner is given.
 
 | row | limit | worst figure | corner | source | met |
 |---|---|---|---|---|---|
@@ -54,8 +54,8 @@ The figures below were measured by `.ci/run` on a fresh clone of commit 13550d8,
 | pg_rise_trimmed | 1.70 V +/- 50 mV after trim at 27 C | 1.688 to 1.703 V | ff, ss | schematic | yes |
 | pg_rise_mismatch | same, 20 mismatch seeds | 1.688 to 1.712 V | tt | schematic | yes |
 | pg_rise_temperature | 1.50 to 1.85 V at 0 and 70 C | 1.669 to 1.726 V | ff 70 C, ss 0 C | schematic | yes |
-| oscillator_trimmed | 9 to 11 MHz after trim at 27 C, 0.80 V | 9.66 to 10.20 MHz | tt, ff | schematic | yes |
-| oscillator_floor | at least 2 MHz with the 27 C code | 6.78 MHz | ss | schematic | yes |
+| oscillator_trimmed | 9 to 11 MHz after trim at 27 C, 0.80 V | 9.66 to 10.21 MHz | tt, ff | schematic | yes |
+| oscillator_floor | at least 2 MHz with the 27 C code | 6.77 MHz | ss | schematic | yes |
 | pump_current (signoff/dickson.toml) | at least 1.65 uA into 1.85 V from 0.70 V | 3.41 uA | ss_caplow | extracted chain | yes |
 | counter_match | counter code within one count of the clk_out edges | 0 counts | every corner | schematic, counter RTL under d_cosim | yes |
 | model_agreement | model power-good time within 15 % of the transistors | 10.6 % | ss | model against extracted chain | yes |
@@ -69,7 +69,7 @@ The figures below were measured by `.ci/run` on a fresh clone of commit 13550d8,
 
 pump_current is 5.03, 3.87 and 5.53 uA at tt, ss and ff, and 3.41 uA at the project corner ss_caplow (ss, 0 C, 0.70 V, low resistance and capacitance), where a stage capacitor is smallest (`signoff run signoff/dickson.toml` in the same run, SIGNOFF PASS). The chain has 24 stages, and every run of its extraction carries the kit's deep n-well sidewall beside each island, which Magic's area-only rule leaves out. The chain also passes DRC, LVS and extraction in that run, and its layout fault is caught by LVS.
 
-Untrimmed figures, reported without a limit (schematic): the rising threshold is 1.635 V (ff), 1.702 V (tt) and 1.777 V (ss) at code 8, with 20 seeds at tt giving 1.578 to 1.826 V as mean and 3 sigma; the oscillator runs at 12.21 MHz (ff), 10.58 MHz (tt) and 9.21 MHz (ss) at code 4, 27 C and 0.80 V. Over 20 fixed mismatch seeds at each corner the trim brings the oscillator within 9.59 to 10.42 MHz on codes 2 to 4 (tt), 4 to 6 (ss) and 1 to 3 (ff), so oscillator_trimmed_mismatch and oscillator_trim_code_spare are met. Its untrimmed sigma is 4.46 % (tt), 4.85 % (ss) and 4.42 % (ff) of the mean, above the 3 % of oscillator_untrimmed_sigma, which stands in signoff/pending (doc/notes/ring_osc-mismatch.md).
+Untrimmed figures, reported without a limit (schematic): the rising threshold is 1.635 V (ff), 1.702 V (tt) and 1.777 V (ss) at code 8, with 20 seeds at tt giving 1.578 to 1.826 V as mean and 3 sigma; the oscillator runs at 12.16 MHz (ff), 10.58 MHz (tt) and 9.20 MHz (ss) at code 4, 27 C and 0.80 V. Over 20 fixed mismatch seeds at each corner the trim brings the oscillator within 9.57 to 10.42 MHz on codes 2 to 4 (tt), 4 to 6 (ss) and 1 to 3 (ff), so oscillator_trimmed_mismatch and oscillator_trim_code_spare are met. Its untrimmed sigma is 4.42 % (tt), 4.80 % (ss) and 4.39 % (ff) of the mean, above the 3 % of oscillator_untrimmed_sigma, which stands in signoff/pending (doc/notes/ring_osc-mismatch.md).
 
 The project adds rows of its own for cases that the design reviews found:
 
@@ -87,12 +87,12 @@ The project adds rows of its own for cases that the design reviews found:
 | regulation_ff_cold_max | vout at most 1.95 V, same case | 1.820 V | ff 0 C | extracted chain |
 | counter_match_shifter | counter_match at ss 0 C, vin 0.70 V against vddio 1.98 V | 0 counts | ss 0 C | schematic, counter RTL under d_cosim |
 | model_coldstart | power-good within 300 us of a step to 0.70 V, judged on the model | 26.53 us | ss | model |
-| model_agreement_out_of_sample | model power-good time within 15 % of the transistors at 1.00 V with no load, ss and ff | 3.3 % | ff | model against extracted chain |
-| oscillator_trimmed_mismatch | 9 to 11 MHz after trim at 27 C, 0.80 V, 20 seeds at tt, ss and ff | 9.59 to 10.42 MHz | tt | schematic |
+| model_agreement_out_of_sample | model power-good time within 15 % of the transistors at 1.00 V with no load, ss and ff | 3.2 % | ff | model against extracted chain |
+| oscillator_trimmed_mismatch | 9 to 11 MHz after trim at 27 C, 0.80 V, 20 seeds at tt, ss and ff | 9.57 to 10.42 MHz | tt | schematic |
 | oscillator_trim_code_spare | ftrim codes 1 to 6 over those seeds | codes 1 to 6 | ff, ss | schematic |
-| oscillator_untrimmed_sigma | untrimmed sigma at most 3 % of the mean over those seeds (missed, in signoff/pending) | 4.85 % | ss | schematic |
+| oscillator_untrimmed_sigma | untrimmed sigma at most 3 % of the mean over those seeds (missed, in signoff/pending) | 4.80 % | ss | schematic |
 
-model_agreement_out_of_sample is 1.2 % at ss and 3.3 % at ff (doc/model.md).
+model_agreement_out_of_sample is 1.2 % at ss and 3.2 % at ff (doc/model.md).
 
 Trim codes found at 27 C by the benches (ftrim, pgtrim): tt 3 and 8, ss 5 and 5, ff 2 and 10. Each leaves a code to spare at both ends.
 
@@ -100,7 +100,7 @@ Over whole regulation cycles, apart from the bench's start (vout_cycle_min_v and
 
 A few of the plan's internal budgets are missed while every row above is met. At ss 0 C 0.70 V the phase non-overlap is 19.6 ns (budget 8 ns) and the diode conduction window is 72.9 % of the half period (budget 75 %), while a phase takes 3.6 ns from 10 % to 90 % of its swing under load, inside its 7 ns budget (`make sizing`, extracted 24-stage chain). The 74 ns that the sizing bench once reported was timed from a coupling bump on the idle phase to the next edge. The power-good hysteresis is 37 to 41 mV at ss (budget 50 to 80 mV, pg_trim at the process corner; 33 to 44 mV over the 20 seeds). The drawn chain takes 0.061 mm2 against the plan's estimate of 0.05 mm2. On nominal devices at 27 C and 0.80 V the ring's untrimmed frequency spans 1.63 over tt, ss, ff, sf and fs (7.46 MHz at fs to 12.19 MHz at ff, budget 1.40). The ring's bias draws up to 3.77 uA while the ring is stopped (ff, 70 C, 1.00 V, `make ring-supply`), against a budget of 2 uA. The notes in doc/notes/ give the cause of each.
 
-Every row of the specification is built and met. What is not met is listed in signoff/pending, which `.ci/run` prints: the ring's untrimmed sigma (4.85 % at worst against the project's 3 %), regulation from empty stage nodes with a late input (ss, 1 uA), a case outside the specification's regulation bench, dips below 1.40 V and is listed there with its figure, and the planted fault well_tie_cathode_start stays a listed miss because the cold start survives it (the same patch is caught by input_power). The whole of `.ci/run` took 28 minutes on 8 cores (1675 s, of which 17 minutes went to the specification rows and 10 to the planted faults).
+Every row of the specification is built and met. What is not met is listed in signoff/pending, which `.ci/run` prints: the ring's untrimmed sigma (4.80 % at worst against the project's 3 %), regulation from empty stage nodes with a late input (ss, 1 uA), a case outside the specification's regulation bench, dips below 1.40 V and is listed there with its figure, and the planted fault well_tie_cathode_start stays a listed miss because the cold start survives it (the same patch is caught by input_power). The whole of `.ci/run` took 28 minutes on 8 cores (1681 s, of which 23.5 minutes went to the specification rows and 3.6 to the planted faults) and 194 CPU minutes (user plus sys).
 
 ## Blocks
 

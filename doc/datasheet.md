@@ -59,7 +59,7 @@ The pump can lift an unloaded vout far above its rating. With the detector disab
 
 ## Electrical characteristics
 
-Every figure below comes from `signoff run signoff/siccoldstart.toml` and `signoff run signoff/dickson.toml` in the `.ci/run` of commit 13550d8 on a fresh clone. The chain has 24 stages, and its extraction is simulated with the kit's deep n-well sidewall beside each island. The corners are tt (27 C, 0.80 V input, vddio 1.80 V), ss (0 C, 0.70 V, 1.62 V, high resistance and capacitance) and ff (70 C, 1.00 V, 1.98 V, low resistance and capacitance), each with the input and load that a row names and its own 27 C trim codes. Min and max are over the three corners and typ is tt. The source column says what was simulated. "Extracted" is the capacitance extraction of the drawn Dickson chain with the other blocks as schematics, "schematic" is the row's blocks as xschem netlists with junction areas and estimated wire loads, and "model" is the real-number model with parameters from block runs of the same corner.
+Every figure below comes from `signoff run signoff/siccoldstart.toml` and `signoff run signoff/dickson.toml` in the `.ci/run` of commit 3dc1281 on a fresh clone. The chain has 24 stages, and its extraction is simulated with the kit's deep n-well sidewall beside each island. The corners are tt (27 C, 0.80 V input, vddio 1.80 V), ss (0 C, 0.70 V, 1.62 V, high resistance and capacitance) and ff (70 C, 1.00 V, 1.98 V, low resistance and capacitance), each with the input and load that a row names and its own 27 C trim codes. Min and max are over the three corners and typ is tt. The source column says what was simulated. "Extracted" is the capacitance extraction of the drawn Dickson chain with the other blocks as schematics, "schematic" is the row's blocks as xschem netlists with junction areas and estimated wire loads, and "model" is the real-number model with parameters from block runs of the same corner.
 
 | parameter | conditions | min | typ | max | unit | limit | source |
 |---|---|---|---|---|---|---|---|
@@ -76,17 +76,17 @@ Every figure below comes from `signoff run signoff/siccoldstart.toml` and `signo
 | falling threshold, trimmed | 27 C | 1.615 (ff) | 1.648 | 1.665 (ss) | V | | schematic |
 | hysteresis | 0 to 70 C | 36.5 (ss, 0 C) | 51 to 56 | 74.6 (ff, 70 C) | mV | | schematic |
 | rising threshold, untrimmed | 27 C, code 8 | 1.635 (ff) | 1.702 | 1.777 (ss) | V | reported | schematic |
-| oscillator, trimmed | 27 C, 0.80 V | 9.66 (tt) | 9.66 | 10.20 (ff) | MHz | 9 to 11 | schematic |
-| oscillator, trimmed, 20 mismatch seeds | 27 C, 0.80 V, tt, ss and ff | 9.59 | | 10.42 | MHz | 9 to 11 | schematic |
-| oscillator at the corner, 27 C code | corner's temperature and input | 6.78 (ss, 0 C, 0.70 V) | 9.66 | 12.53 (ff, 70 C, 1.00 V) | MHz | at least 2 | schematic |
-| oscillator, untrimmed | 27 C, 0.80 V, code 4 | 9.21 (ss) | 10.58 | 12.21 (ff) | MHz | reported | schematic |
-| oscillator, untrimmed sigma over mean, 20 mismatch seeds | 27 C, 0.80 V | 4.42 (ff) | 4.46 | 4.85 (ss) | % | at most 3 (project) | schematic |
+| oscillator, trimmed | 27 C, 0.80 V | 9.66 (tt) | 9.66 | 10.21 (ff) | MHz | 9 to 11 | schematic |
+| oscillator, trimmed, 20 mismatch seeds | 27 C, 0.80 V, tt, ss and ff | 9.57 | | 10.42 | MHz | 9 to 11 | schematic |
+| oscillator at the corner, 27 C code | corner's temperature and input | 6.77 (ss, 0 C, 0.70 V) | 9.66 | 12.50 (ff, 70 C, 1.00 V) | MHz | at least 2 | schematic |
+| oscillator, untrimmed | 27 C, 0.80 V, code 4 | 9.20 (ss) | 10.58 | 12.16 (ff) | MHz | reported | schematic |
+| oscillator, untrimmed sigma over mean, 20 mismatch seeds | 27 C, 0.80 V | 4.39 (ff) | 4.42 | 4.80 (ss) | % | at most 3 (project) | schematic |
 | clk_out in test mode while pg is high | 0.80 V, 1 uA | | 9.84 | | MHz | 9 to 11 | extracted |
 | recovery after vout pulled to 0 V | 1 uA | 2.0 (ff) | 4.8 | 17.1 (ss) | us | at most 300 | extracted |
 | counter code against clk_out edges | every corner, pg low and high | 0 | 0 | 0 | counts | at most 1 | schematic |
 | model against transistors, power-good time | 0.70 V, 1 uA | 0.6 (tt) | 0.6 | 10.6 (ss) | % | at most 15 | model against extracted |
 
-In the threshold row at 0 and 70 C, min and max are taken over the three corners at both temperatures, and typ gives tt at 70 C and at 0 C. At the corner's own conditions the oscillator runs at 12.53 MHz at ff (70 C, 1.00 V). The stretch rows are a cold start from 0.55 V at tt, whose transient ngspice stops at 8.4 us with its time step too small, so it gives no figure (extracted, doc/notes/coldstart-0v55-timestep.md), and power-good within 80 us, which every corner meets (29.7 us at worst).
+In the threshold row at 0 and 70 C, min and max are taken over the three corners at both temperatures, and typ gives tt at 70 C and at 0 C. At the corner's own conditions the oscillator runs at 12.50 MHz at ff (70 C, 1.00 V). The stretch rows are a cold start from 0.55 V at tt, whose transient ngspice stops at 8.4 us with its time step too small, so it gives no figure (extracted, doc/notes/coldstart-0v55-timestep.md), and power-good within 80 us, which every corner meets (29.7 us at worst).
 
 ## Trim codes
 
@@ -96,9 +96,9 @@ The codes are set at 27 C by the procedure in doc/trim_procedure.md. The benches
 |---|---|---|---|---|
 | tt | 3 | 9.66 MHz | 8 | 1.702 V |
 | ss | 5 | 9.85 MHz | 5 | 1.703 V |
-| ff | 2 | 10.20 MHz | 10 | 1.688 V |
+| ff | 2 | 10.21 MHz | 10 | 1.688 V |
 
-An ftrim step is 0.5 to 1.5 MHz (7.0 to 10.2 %, the largest at ff from code 6 to 7), and a pgtrim step 25 mV at vout. Over the 20 mismatch seeds at each of tt, ss and ff the ftrim codes run from 1 to 6 and the trimmed frequency from 9.59 to 10.42 MHz. Over the 20 mismatch seeds at ss and ff the pgtrim codes run from 3 to 13, so a code is left to spare at each end.
+An ftrim step is 0.5 to 1.5 MHz (7.0 to 10.2 %, the largest at ff from code 6 to 7), and a pgtrim step 25 mV at vout. Over the 20 mismatch seeds at each of tt, ss and ff the ftrim codes run from 1 to 6 and the trimmed frequency from 9.57 to 10.42 MHz. Over the 20 mismatch seeds at ss and ff the pgtrim codes run from 3 to 13, so a code is left to spare at each end.
 
 ## Ring oscillator over input and temperature
 
@@ -116,7 +116,7 @@ Each corner on its own 27 C code (tt 3, ss 5, ff 2), input behind 10 ohm, pg low
 | ff | 27 C | | 9.65 MHz | 10.56 MHz | 11.60 MHz | | |
 | ff | 70 C | 8.43 MHz | 10.93 MHz | 11.67 MHz | 13.21 MHz | 3.33 uA | 3.77 uA |
 
-The ring stays at or below 15 MHz at 1.00 V at every corner and temperature (13.21 MHz at worst, ff 70 C) and runs from 0.55 V at every corner, at 1.38 MHz at ss 0 C, where its first cycle comes about 19 us after the step. From 0.70 to 1.00 V its frequency rises by 22 % at tt 27 C, 21 % at ff 70 C, 34 % at tt 0 C and 72 % at ss 0 C. The stopped bias draws up to 3.77 uA (ff, 70 C, 1.00 V), above the plan's 2 uA, because the core resistor that sets the trim range is shorter than before. Over 20 mismatch seeds at each of tt, ss and ff its untrimmed frequency has a sigma of 4.4 to 4.9 % of the mean at 27 C and 0.80 V, above the 3 % of the project's row, and the trim still brings every seed within 9 to 11 MHz with a code to spare; doc/notes/ring_osc-mismatch.md gives the design and the attempts at the sigma.
+The ring stays at or below 15 MHz at 1.00 V at every corner and temperature (13.21 MHz at worst, ff 70 C) and runs from 0.55 V at every corner, at 1.38 MHz at ss 0 C, where its first cycle comes about 19 us after the step. From 0.70 to 1.00 V its frequency rises by 22 % at tt 27 C, 21 % at ff 70 C, 34 % at tt 0 C and 72 % at ss 0 C. The stopped bias draws up to 3.77 uA (ff, 70 C, 1.00 V), above the plan's 2 uA, because the core resistor that sets the trim range is shorter than before. Over 20 mismatch seeds at each of tt, ss and ff its untrimmed frequency has a sigma of 4.4 to 4.8 % of the mean at 27 C and 0.80 V, above the 3 % of the project's row, and the trim still brings every seed within 9 to 11 MHz with a code to spare; doc/notes/ring_osc-mismatch.md gives the design and the attempts at the sigma.
 
 ## Regulation window
 

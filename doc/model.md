@@ -59,13 +59,13 @@ You can run the model by hand on a parameter file that a bench has written:
 
 The model's recipe was chosen on the three cold starts at 0.70 V and 1 uA in the first table below, which model_agreement grades. The ring's start factor (ring_boost) came later, and on the same cases: a ring sized for matching, since withdrawn (doc/notes/ring_osc-mismatch.md), overshot after its start and left the model 30.3 % slow at ff and 8.4 % at tt, and the factor was added to follow the ring's own clock; the phase-edge term that was tried with it is not in the model. The out-of-sample cases were run after that choice, with nothing changed for them. The ring's start as the first steady run of edges and the swing as the median high less the median low level were chosen at tt (doc/notes/model-first-cut.md), and the hold level of the swing run (vout at 0.85 V) at ss (doc/notes/model-phase-swing.md). Those figures are in sample, so they show that the recipe fits the cases that chose it and no more.
 
-Each figure below comes from the model bench of `signoff run signoff/siccoldstart.toml` in the `.ci/run` of commit 13550d8, at 0.70 V and 1 uA. The model's time is from the model with its block parameters, and the transistor time is from the bench's own cold start with the extracted chain. The limit is the specification's 15 %. The bench times are wall times on 8 cores shared with the rest of that run.
+Each figure below comes from the model bench of `signoff run signoff/siccoldstart.toml` in the `.ci/run` of commit 3dc1281, at 0.70 V and 1 uA. The model's time is from the model with its block parameters, and the transistor time is from the bench's own cold start with the extracted chain. The limit is the specification's 15 %. The bench times are wall times on 8 cores shared with the rest of that run.
 
 | corner | model t_pg | transistor t_pg | error | bench time |
 |---|---|---|---|---|
-| tt, 27 C | 15.29 us | 15.39 us | 0.6 % | 9 min 45 s |
-| ss, 0 C | 26.53 us | 29.67 us | 10.6 % | 11 min 21 s |
-| ff, 70 C | 9.99 us | 9.90 us | 0.9 % | 9 min 49 s |
+| tt, 27 C | 15.29 us | 15.39 us | 0.6 % | 6 min 41 s |
+| ss, 0 C | 26.53 us | 29.67 us | 10.6 % | 8 min 25 s |
+| ff, 70 C | 9.99 us | 9.90 us | 0.9 % | 6 min 51 s |
 
 The ss error grew from 5.4 % with the ring before (23.18 us against 24.51 us) when the present ring came in. Its cause has not been analysed yet.
 
@@ -73,8 +73,8 @@ The project row model_agreement_out_of_sample grades the model out of sample, at
 
 | corner | input, load | model t_pg | transistor t_pg | error | bench time |
 |---|---|---|---|---|---|
-| ss, 0 C | 1.00 V, no load | 5.88 us | 5.95 us | 1.2 % | 10 min 38 s |
-| ff, 70 C | 1.00 V, no load | 4.19 us | 4.06 us | 3.3 % | 10 min 39 s |
+| ss, 0 C | 1.00 V, no load | 5.88 us | 5.95 us | 1.2 % | 6 min 35 s |
+| ff, 70 C | 1.00 V, no load | 4.19 us | 4.06 us | 3.2 % | 6 min 29 s |
 | ss, 0 C (outside CI, ring before) | 0.70 V, no load | 18.70 us | 19.51 us | 4.1 % | 4 min 26 s |
 | ss, 0 C (outside CI, ring before) | 1.00 V, 1 uA | 4.71 us | 4.62 us | 2.1 % | 3 min 50 s |
 

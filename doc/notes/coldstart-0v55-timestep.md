@@ -2,7 +2,7 @@
 
 ## What was seen
 
-With the present ring, the startup bench at tt and 0.55 V (the stretch row coldstart_0v55) stops at 8.43 us after the step with "Timestep too small ... trouble with node xcs.xosc.ftrim0_b" (`signoff sim signoff/siccoldstart.toml startup --corner tt --at vdd=0.55`, and the `.ci/run` of commit 13550d8). With the ring before, the same row ran to its end and gave no power-good, with vout near 1.4 mV.
+With the present ring, the startup bench at tt and 0.55 V (the stretch row coldstart_0v55) stops at 8.43 us after the step with "Timestep too small ... trouble with node xcs.xosc.ftrim0_b" (`signoff sim signoff/siccoldstart.toml startup --corner tt --at vdd=0.55`, and the `.ci/run` of commits 13550d8 and 3dc1281). With the ring before, the same row ran to its end and gave no power-good, with vout near 1.4 mV.
 
 ## What was tried
 

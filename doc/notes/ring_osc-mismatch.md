@@ -27,15 +27,15 @@ The stop and run latch is the released one. The loop NAND of stage 0 holds r0 hi
 
 ## Results
 
-`signoff sim signoff/siccoldstart.toml osc_trim --corner tt,ss,ff --samples 20` (20 fixed seeds at each corner, 27 C, 0.80 V):
+osc_trim in the `.ci/run` of commit 3dc1281 (20 fixed seeds at each corner, 27 C, 0.80 V):
 
 | corner | untrimmed, code 4 | sigma / mean | ftrim codes | trimmed |
 |---|---|---|---|---|
-| tt | 9.62 to 11.50 MHz | 4.46 % | 2 to 4 | 9.59 to 10.42 MHz |
-| ss | 8.33 to 10.05 MHz | 4.85 % | 4 to 6 | 9.69 to 10.26 MHz |
-| ff | 11.12 to 13.30 MHz | 4.42 % | 1 to 3 | 9.64 to 10.30 MHz |
+| tt | 9.62 to 11.47 MHz | 4.42 % | 2 to 4 | 9.57 to 10.42 MHz |
+| ss | 8.33 to 10.01 MHz | 4.80 % | 4 to 6 | 9.67 to 10.26 MHz |
+| ff | 11.14 to 13.25 MHz | 4.39 % | 1 to 3 | 9.71 to 10.38 MHz |
 
-The same run on nominal devices: tt 10.58 MHz untrimmed, code 3, 9.66 MHz; ss 9.21 MHz, code 5, 9.85 MHz; ff 12.21 MHz, code 2, 10.20 MHz. At ss, 0 C and 0.70 V the ring runs at 6.78 MHz on its 27 C code (oscillator_floor).
+The same run on nominal devices: tt 10.58 MHz untrimmed, code 3, 9.66 MHz; ss 9.20 MHz, code 5, 9.85 MHz; ff 12.16 MHz, code 2, 10.21 MHz. At ss, 0 C and 0.70 V the ring runs at 6.77 MHz on its 27 C code (oscillator_floor). The run of the same ring in commit 13550d8, whose osc_trim waited 10 us rather than 4 us before it read a period, gave 9.59 to 10.42 MHz and sigmas of 4.46, 4.85 and 4.42 %.
 
 Frequency against input, each corner at its own temperature on its 27 C code, stepped from 0 V in 1 us behind 10 ohm with the test mux load, read over the last 40 % of a 20 us record (30 us from 0.55 V). The first cycle is counted from the end of the step.
 
@@ -51,14 +51,14 @@ On nominal devices at 27 C and 0.80 V, code 4, the ring runs at 10.58 (tt), 9.18
 
 ## Still open
 
-The untrimmed sigma is 4.4 to 4.9 % against the 3 % budget. A sensitivity run (one device's gate moved by 30 mV at a time, tt, 27 C, 0.80 V) and a run that read the bias nodes of the 20 seeds with the ring stopped agree on the cause. The core mirror's ratio (MPm against MPd) and the n diode MNd set the current of both sides of every stage, so their errors add in full rather than halved, and nb alone spreads over 7.5 mV between the 20 seeds at tt. The first squaring inverter's nfet (MNb, 0.42/0.35 um) and the p dump switch (MPx, 1/0.35 um) add about 2 % together, through the trip point and the voltage of u while the current is dumped. The trim covers this spread at tt, ss and ff with a code to spare, so oscillator_trimmed_mismatch and oscillator_trim_code_spare are met.
+The untrimmed sigma is 4.4 to 4.8 % against the 3 % budget. A sensitivity run (one device's gate moved by 30 mV at a time, tt, 27 C, 0.80 V) and a run that read the bias nodes of the 20 seeds with the ring stopped agree on the cause. The core mirror's ratio (MPm against MPd) and the n diode MNd set the current of both sides of every stage, so their errors add in full rather than halved, and nb alone spreads over 7.5 mV between the 20 seeds at tt. The first squaring inverter's nfet (MNb, 0.42/0.35 um) and the p dump switch (MPx, 1/0.35 um) add about 2 % together, through the trip point and the voltage of u while the current is dumped. The trim covers this spread at tt, ss and ff with a code to spare, so oscillator_trimmed_mismatch and oscillator_trim_code_spare are met.
 
 ## Attempts at the sigma
 
 Each ran osc_trim with 20 fixed seeds at tt, 27 C and 0.80 V on a generated variant of the sheet.
 
-1. Larger p units (MPr and MPs at 3/12 um, four times the area): 4.27 %, against 3.29 % for the same ring with 1.5/6 um units. The p copy was not the main term, and the 20-seed estimate moves by about 16 % between device sets.
-2. The core mirror at twice the area (32 units of 8/2 um each side), with the squaring inverters at 1.26/0.35 um and the steering switches at 3 um: 4.07 % and 4.05 %; 4.52 % with the mirror and inverters alone. The mirror's larger gate capacitance (8.7 pF on pb) also slowed the start.
+1. Larger p units (MPr and MPs at 3/12 um, four times the area), with the tap ladder and the wider kick: 4.27 %, against 3.29 % for the ring before the tap ladder with 1.5/6 um units. The p copy was not the main term. A 20-seed estimate of a sigma is itself uncertain by about 16 %.
+2. The core mirror at twice the area (32 units of 8/2 um each side), with the p steering switches at 3 um and the squaring inverters' nfet, or both their devices, at 1.26/0.35 um: 4.05 % and 4.07 %. The mirror and both inverter devices alone, with MNu at 4.5 um2: 4.52 %. The mirror's larger gate capacitance (8.7 pF on pb) also slowed the start.
 3. The p stage currents taken from the core's own p diode (pb), which carries the current that the resistor sets, so that only the n side carries the mirror's ratio: the stage p units must then match the core's 8/2 um units at the same count, 256 um2 and 128 um of drain on u in each stage. With a quarter of that count the p current was a quarter of the n current and the ring ran at 3.2 to 5.9 MHz. Not pursued.
 
 ## Attempts on the way to this design
