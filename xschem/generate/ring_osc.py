@@ -27,7 +27,7 @@ def build(path, stages=3, ratio=8, nunit=(1.5, 8), cunit=(8, 2), punit=(3, 12), 
     s.text("saturation and a switch-over moves no charge into the ring node. The two inverters after it square the ramp.", -400, -760)
     s.text("Once past the trip, MPsp and MNsp snap the node to its rail, so a ramp always starts from a rail and", -400, -720)
     s.text("the ring cannot settle in its three-edge mode. MNu and MPt load u and d, which follow the node before the trip.", -400, -680)
-    s.text("Trim grounds one tap of the core resistor's ladder through a tree of switches, a step of 8 to 10 %%.", -400, -640)
+    s.text("Trim grounds one tap of the core resistor's ladder through a tree of switches, a step of 7 to 10 %%.", -400, -640)
     s.text("Start-up: ke sits high from the input step and MNkick pulls pb until nb rises and MNsn takes ke down.", -400, -600)
     s.text("pg reaches nfet gates only. A pfet gate at pg would draw drain leakage (GIDL) with pg above vin.", -400, -560)
     s.text("The loop NAND holds r0 high while pg is high and tmode is low, so clk_int rests low. The dump gates", -400, -520)
@@ -59,7 +59,7 @@ def build(path, stages=3, ratio=8, nunit=(1.5, 8), cunit=(8, 2), punit=(3, 12), 
     for k in range(pcore):
         fet("pfet", "MPd%d" % k, "pb", "pb", "vin", "vin", wc, lc, "core p unit %d, W/L 64 in all for headroom at ss 0 C" % (k + 1))
     for k in range(pcore):
-        fet("pfet", "MPm%d" % k, "nb", "pb", "vin", "vin", wc, lc, "mirror unit %d, 256 um2, its error enters I over ln K" % (k + 1))
+        fet("pfet", "MPm%d" % k, "nb", "pb", "vin", "vin", wc, lc, "mirror unit %d, 256 um2, its ratio error reaches every stage in full" % (k + 1))
 
     # p side reference
     for k in range(nrep):
@@ -94,6 +94,7 @@ def build(path, stages=3, ratio=8, nunit=(1.5, 8), cunit=(8, 2), punit=(3, 12), 
                 "tap tree level %d, its on resistance a fraction of one unit" % bit)
             merged[group] = out
         level = merged
+
     # Start-up
     wk, lk = kick
     ww, lw = weak

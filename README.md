@@ -100,7 +100,7 @@ Over whole regulation cycles, apart from the bench's start (vout_cycle_min_v and
 
 A few of the plan's internal budgets are missed while every row above is met. At ss 0 C 0.70 V the phase non-overlap is 19.6 ns (budget 8 ns) and the diode conduction window is 72.9 % of the half period (budget 75 %), while a phase takes 3.6 ns from 10 % to 90 % of its swing under load, inside its 7 ns budget (`make sizing`, extracted 24-stage chain). The 74 ns that the sizing bench once reported was timed from a coupling bump on the idle phase to the next edge. The power-good hysteresis is 37 to 41 mV at ss (budget 50 to 80 mV, pg_trim at the process corner; 33 to 44 mV over the 20 seeds). The drawn chain takes 0.061 mm2 against the plan's estimate of 0.05 mm2. On nominal devices at 27 C and 0.80 V the ring's untrimmed frequency spans 1.63 over tt, ss, ff, sf and fs (7.46 MHz at fs to 12.19 MHz at ff, budget 1.40). The ring's bias draws up to 3.77 uA while the ring is stopped (ff, 70 C, 1.00 V, `make ring-supply`), against a budget of 2 uA. The notes in doc/notes/ give the cause of each.
 
-Every row of the specification is built and met. What is not met is listed in signoff/pending, which `.ci/run` prints: the ring's untrimmed sigma (4.80 % at worst against the project's 3 %), regulation from empty stage nodes with a late input (ss, 1 uA), a case outside the specification's regulation bench, dips below 1.40 V and is listed there with its figure, and the planted fault well_tie_cathode_start stays a listed miss because the cold start survives it (the same patch is caught by input_power). The whole of `.ci/run` took 28 minutes on 8 cores (1681 s, of which 23.5 minutes went to the specification rows and 3.6 to the planted faults) and 194 CPU minutes (user plus sys).
+Every row of the specification is built and met. What is not met is listed in signoff/pending, which `.ci/run` prints: the ring's untrimmed sigma (4.80 % at worst against the project's 3 %), regulation from empty stage nodes with a late input (ss, 1 uA), a case outside the specification's regulation bench, dips below 1.40 V and is listed there with its figure, and the planted fault well_tie_cathode_start stays a listed miss because the cold start survives it (the same patch is caught by input_power). The whole of `.ci/run` took 28 minutes on 8 cores (1681 s, of which 23.5 minutes went to the specification rows and 3.6 to the planted faults) and 194 CPU minutes (user plus sys). A second run on the same circuits and benches (commit 83dfc99) took 31 minutes (1877 s) and 212 CPU minutes, so the 30-minute target has no margin.
 
 ## Blocks
 
