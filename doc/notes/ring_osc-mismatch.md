@@ -37,7 +37,7 @@ osc_trim in the `.ci/run` of commit 3dc1281 (20 fixed seeds at each corner, 27 C
 
 The same run on nominal devices: tt 10.58 MHz untrimmed, code 3, 9.66 MHz; ss 9.20 MHz, code 5, 9.85 MHz; ff 12.16 MHz, code 2, 10.21 MHz. At ss, 0 C and 0.70 V the ring runs at 6.77 MHz on its 27 C code (oscillator_floor). The run of the same ring in commit 13550d8, whose osc_trim waited 10 us rather than 4 us before it read a period, gave 9.59 to 10.42 MHz and sigmas of 4.46, 4.85 and 4.42 %.
 
-Frequency against input, each corner at its own temperature on its 27 C code, stepped from 0 V in 1 us behind 10 ohm with the test mux load, read over the last 40 % of a 20 us record (30 us from 0.55 V). The first cycle is counted from the end of the step.
+Frequency against input, each corner at its own temperature on its 27 C code, stepped from 0 V in 1 us behind 10 ohm with the test mux load, read over the last 40 % of a 20 us record (30 us from 0.55 V) with 0.5 ns steps (scratch decks of the kind of benches/design/ring_osc_step.sp, on the ring of commit 13550d8). The first cycle is counted from the end of the step.
 
 | corner | 0.55 V | 0.70 V | 1.00 V | first cycle at 0.70 V |
 |---|---|---|---|---|
@@ -45,7 +45,7 @@ Frequency against input, each corner at its own temperature on its 27 C code, st
 | ss, 0 C, code 5 | 1.35 MHz | 6.78 MHz | 11.38 MHz | 4.4 us |
 | ff, 70 C, code 2 | 8.43 MHz | 10.87 MHz | 12.52 MHz | at the step |
 
-At 1.00 V the ring runs at 10.41 to 12.52 MHz over tt, ss and ff at 0, 27 and 70 C on each corner's code (12.52 MHz at ff, 70 C). From 0.55 V at ss, 0 C the first cycle comes 19.3 us after the step. No run overshoots its settled frequency by more than 0.7 % in any 2 us window.
+At 1.00 V, `make ring-supply` (1 ns steps, which read about 2 % high against 0.5 ns) gives 10.83 to 13.21 MHz over tt, ss and ff at 0, 27 and 70 C on each corner's code, the highest at ff, 70 C (doc/datasheet.md). From 0.55 V at ss, 0 C the first cycle comes 19.3 us after the step. No run overshoots its settled frequency by more than 0.7 % in any 2 us window.
 
 On nominal devices at 27 C and 0.80 V, code 4, the ring runs at 10.58 (tt), 9.18 (ss), 12.19 (ff), 11.49 (sf) and 7.46 MHz (fs), so the five process corners span 1.63 against the plan's 1.40, and fs would need code 7 or more. The skewed corners are not part of these rows.
 
