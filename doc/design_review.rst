@@ -6,7 +6,7 @@ through its plan at the worst corner. A second reading of the
 plan and the specification added four cases, and a review of the first
 circuit added findings 9 to 17. The counter, the trim procedure and the model
 added findings 18 to 24 as their benches ran, and the review of the release
-added findings 25 to 41, of which rows 25 to 27, 32 to 35, 38 and 41 stand here. This page keeps each finding,
+added findings 25 to 41, of which rows 25 to 27, 32 to 35, 38 and 41 stand here, and a reading of the documents added finding 42. This page keeps each finding,
 the fix that the design carries, and the run that covers it. Figures come from
 the schematic unless a row says otherwise, and each names the run that made it. Figures from ``signoff run`` are those of the run in ``.ci/run``.
 
@@ -573,6 +573,14 @@ edge at the top input and the drawn ring and detector, and are not built yet.
        core mirror's ratio and the n diode reach both sides of every stage.
        oscillator_untrimmed_sigma stands in signoff/pending with three
        recorded attempts.
+   * - 42
+     - Documents promised more than was run.
+     - Recovery read as any collapse; a ramp from above leaves pg high.
+     - low
+     - Both narrowed; the ramp starts from below.
+     - Eight 11 ohm pulls, ff, 1.00 V, extracted chain: 1.664 to
+       1.684 V, climbs beyond the detector's check.
+       doc/notes/pg_detector-recovery.md.
 
 Corner crossings
 ----------------

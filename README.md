@@ -79,7 +79,7 @@ The project adds rows of its own for cases that the design reviews found:
 | startup_holds | vout at least 1.40 V over 20 us after pg | 1.530 V | ff | extracted chain |
 | regulation_tester_max | vout at most 1.95 V with the tester clock running, 1.00 V, no load | 1.859 V | ss | extracted chain |
 | monitor_clock_pg | clk_out at 9 to 11 MHz in test mode while pg is high | 9.84 MHz | tt | extracted chain |
-| recovery_pg_valid | vout at the first pg edge after vout is pulled to 0 V and released, at least 1.50 V | 1.696 V | ff | extracted chain |
+| recovery_pg_valid | vout at the first pg edge after vout is pulled to 0 V through 100 ohm for 2 us, 1 us after the first pg edge of the bench's start, at least 1.50 V | 1.696 V | ff | extracted chain |
 | recovery_time | that pg edge within 300 us of the release | 17.1 us | ss | extracted chain |
 | pg_rise_mismatch_extremes | 1.65 to 1.75 V after trim, 20 seeds at ss and ff | 1.687 to 1.712 V | ff | schematic |
 | pg_trim_code_spare | pgtrim codes 1 to 14 over those seeds | codes 3 to 13 | ss, ff | schematic |
@@ -91,6 +91,8 @@ The project adds rows of its own for cases that the design reviews found:
 | oscillator_trimmed_mismatch | 9 to 11 MHz after trim at 27 C, 0.80 V, 20 seeds at tt, ss and ff | 9.57 to 10.42 MHz | tt | schematic |
 | oscillator_trim_code_spare | ftrim codes 1 to 6 over those seeds | codes 1 to 6 | ff, ss | schematic |
 | oscillator_untrimmed_sigma | untrimmed sigma at most 3 % of the mean over those seeds (missed, in signoff/pending) | 4.80 % | ss | schematic |
+
+recovery_pg_valid covers that one pull only. Other pulls at a 1.00 V input (ff, 70 C) met the row, but vout climbed after them faster than the detector alone was checked at, so pg may rise briefly below 1.50 V after a collapse before the pump restarts. doc/notes/pg_detector-recovery.md gives those pulls.
 
 model_agreement_out_of_sample is 1.2 % at ss and 3.2 % at ff (doc/model.md).
 
@@ -150,7 +152,7 @@ doc/notes/dickson-layout.md gives the drawn structure and the extracted capacita
 | osc_trim | searches ftrim at 27 C and 0.80 V by bisection, starting from the untrimmed code 4, in one transient that carries the ring from code to code (a fresh start waits 4 us for the bias before it reads periods), then reads the trimmed and untrimmed frequency at the run's conditions, reusing the search's readings where those are the trim's own. The mismatch rows run it for 20 fixed seeds at each corner. With `--at sweep=1` it also reads the codes that the search passed over, for the datasheet curve |
 | pg_trim | searches pgtrim at 27 C by bisection, on a fast vout triangle first and then on a slow one, which decides, then measures the thresholds at the run's temperature |
 | regulation_monitor | as regulation in test mode with the ring on clk_out, and reads clk_out while pg is high |
-| recovery | trims, starts in regulation, pulls vout to 0 V through 100 ohm for 2 us after the first pg edge, and runs until the first pg edge with vout above 1.50 V after the release |
+| recovery | trims, starts in regulation, pulls vout to 0 V through 100 ohm for 2 us, 1 us after the first pg edge, and runs until the first pg edge with vout above 1.50 V after the release |
 | counter | trims ftrim at 27 C, then in test mode reads the ring through the test mux and level shifter with the counter RTL under d_cosim (Icarus), once with pg low and once with pg high, and compares each code with the clk_out edges inside the window |
 | logic | the counter's self-checking testbench and its reset test, RTL in Icarus, no corner |
 | flow | the counter through the stock OpenROAD flow on sky130hd at its slow and fast corners with a 5 % derate, no corner |

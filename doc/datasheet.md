@@ -4,7 +4,7 @@ siccoldstart is a thermoelectric cold-start macro on SKY130 (sky130A). It starts
 
 ## Function
 
-A current-starved ring oscillator with a 3-bit frequency trim clocks a two-phase non-overlapping driver, which drives a 24-stage Dickson charge pump of diode-connected low-threshold nfets, each in its own deep n-well with its p-well tied to its gate-drain node. The pump charges vout through an isolation device of the same kind. A Schmitt-trigger detector on a res_high_po divider with a 4-bit tap trim watches vout. When vout passes the rising threshold, pg is asserted, the ring stops and the driver finishes the transfer in progress. When vout falls below the falling threshold, pg is released and the pump restarts from the running bias. The detector holds pg low whenever vout is below the level at which it is valid, so a collapse of vout from any state restarts the pump.
+A current-starved ring oscillator with a 3-bit frequency trim clocks a two-phase non-overlapping driver, which drives a 24-stage Dickson charge pump of diode-connected low-threshold nfets, each in its own deep n-well with its p-well tied to its gate-drain node. The pump charges vout through an isolation device of the same kind. A Schmitt-trigger detector on a res_high_po divider with a 4-bit tap trim watches vout. When vout passes the rising threshold, pg is asserted, the ring stops and the driver finishes the transfer in progress. When vout falls below the falling threshold, pg is released and the pump restarts from the running bias. After a collapse of vout the pump restarts. At a 1.00 V input the charged chain lifts vout faster than the detector was checked at, so pg may assert briefly below 1.50 V before vout reaches the threshold. A load must not treat the first pg edge after a collapse as valid.
 
 ```
  TEG --10 ohm-- vin --+-----------------+---------------------------+
@@ -82,7 +82,7 @@ Every figure below comes from `signoff run signoff/siccoldstart.toml` and `signo
 | oscillator, untrimmed | 27 C, 0.80 V, code 4 | 9.20 (ss) | 10.58 | 12.16 (ff) | MHz | reported | schematic |
 | oscillator, untrimmed sigma over mean, 20 mismatch seeds | 27 C, 0.80 V | 4.39 (ff) | 4.42 | 4.80 (ss) | % | at most 3 (project) | schematic |
 | clk_out in test mode while pg is high | 0.80 V, 1 uA | | 9.84 | | MHz | 9 to 11 | extracted |
-| recovery after vout pulled to 0 V | 1 uA | 2.0 (ff) | 4.8 | 17.1 (ss) | us | at most 300 | extracted |
+| recovery after vout pulled to 0 V | 100 ohm for 2 us, 1 us after the first pg edge, 1 uA | 2.0 (ff) | 4.8 | 17.1 (ss) | us | at most 300 | extracted |
 | counter code against clk_out edges | every corner, pg low and high | 0 | 0 | 0 | counts | at most 1 | schematic |
 | model against transistors, power-good time | 0.70 V, 1 uA | 0.6 (tt) | 0.6 | 10.6 (ss) | % | at most 15 | model against extracted |
 

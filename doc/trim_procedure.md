@@ -47,7 +47,7 @@ The detector runs from vout alone, so you can drive vout from the tester with th
 | temperature | 27 C |
 | vin | 0 V |
 | test_en | low |
-| vout | from the tester through 50 ohm: 2 us at 1.50 V, then a ramp to 1.90 V at 5 mV/us |
+| vout | from the tester through 50 ohm: up from 0 V to 1.50 V, 2 us at 1.50 V, then a ramp to 1.90 V at 5 mV/us. Always reach 1.50 V from below, so that pg starts low |
 | pg | observed; the threshold is vout where pg rises through half of vout |
 | pgtrim[3:0] | forced at 0 V or vout |
 
@@ -95,4 +95,4 @@ The run at commit d06eff4, with the counter's phase handshake, gave the codes be
 | ss | 5 | 5 | 5 | 5 |
 | ff | 1 | 1 | 10 | 10 |
 
-The ramp of this procedure reads each threshold about 4 mV above the slow ramp of the pg_trim search (1.7057 V against 1.7015 V at tt, code 8). That search ramps from 1.40 V through 1 kohm, while the tester ramps from 1.50 V through 50 ohm onto the storage. The difference is a sixth of a code step and changed no code.
+The ramp of this procedure reads each threshold about 4 mV above the slow ramp of the pg_trim search (1.7057 V against 1.7015 V at tt, code 8). That search ramps from 1.40 V through 1 kohm, while the tester ramps from 1.50 V through 50 ohm onto the storage. The difference is a sixth of a code step and changed no code. The check starts its 2 us at 1.50 V from the operating point, not from a rise out of 0 V.

@@ -64,3 +64,14 @@ On the climbs after a collapse the highest pg is the charge that MND has not yet
 | `signoff sim signoff/siccoldstart.toml regulation --corner ff` | vout_min_v 1.498 to 1.570, vout_max_v 1.732 to 1.762 over 0.70 and 1.00 V with 0 and 1 uA, pin_uw 55.5 at 1.00 V and 1 uA |
 
 The recovery bench on the extracted chain (`.ci/run`, `signoff run`) measured faster climbs than on the schematic: 0.89, 0.56 and 1.01 V/us at tt, ss and ff. `make climb` was run again with those rates (detector alone, schematic). pg first asserts on the fastest climb from 0 V at 1.930, 1.967, 1.801 and 1.862 V (tt 27 C, ss 0 C, ff 70 C, ff 0 C), with at most 20 mV on pg before vout reaches 1.5 V, and after a collapse at 1.774, 1.847, 1.673 and 1.708 V.
+
+## Pulls other than the bench's
+
+The recovery bench makes one pull: 100 ohm for 2 us, 1 us after the first pg edge of its start from the staircase, so recovery_pg_valid and recovery_time say nothing of other pulls. Eight other pulls were run at ff, 70 C, 1.00 V and 1 uA, each on a copy of benches/recovery.py at commit 1279cf6 with the pull through 11 ohm for 2 us, and `signoff sim signoff/siccoldstart.toml recovery --corner ff` (schematic blocks with the extracted chain):
+
+| start of the copy | pull | vout at the first pg edge after the release | fastest climb of vout |
+|---|---|---|---|
+| the bench's staircase | 15 us after the first pg edge | 1.684 V | 1.361 V/us |
+| vout at 1.60 V, every other node at the operating point | at 15.0, 15.5, 16.0, 16.5, 17.0, 17.5 and 18.0 us from the start | 1.664 to 1.672 V | 1.286 to 1.301 V/us |
+
+Every one met the 1.50 V of the row. The climbs are steeper than the 1.01 V/us of the bench's own pull at ff, which was the fastest rate that `make climb` ran on the detector alone. CT feeds the tap section a current in proportion to the climb rate, and once the hold stage lets go the comparator reads that tap, so on a steeper climb the tap can stand further above its share of vout when the comparator first reads it. Pulls at 100 ohm in settled regulation, pulls at tt and ss with a 1.00 V input, and the detector alone at 1.3 V/us were not run. The first pg edge after a collapse at a 1.00 V input is therefore not shown to be valid in general, and the datasheet tells the load not to treat it as valid. The circuit was not changed for this.
